@@ -1,0 +1,150 @@
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+COLUMNS = ("time", "v(vout)", "v(xdut.pclk)", "power_in", "power_out")
+PERIOD = 1e-6
+
+
+class FigureError(Exception):
+    pass
+
+
+# READING
+
+def read_waveforms(path):
+    """Columns of an ngspice wrdata file written with one scale and vector names."""
+    path = Path(path)
+    if not path.is_file():
+        raise FigureError(f"{path}: no such file")
+    lines = path.read_text().splitlines()
+    if not lines:
+        raise FigureError(f"{path}: empty")
+    names = lines[0].split()
+    missing = [name for name in COLUMNS if name not in names]
+    if missing:
+        raise FigureError(f"{path}: no column {', '.join(missing)}")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        words = line.split()
+        try:
+            values = [float(word) for word in words]
+        except ValueError:
+            raise FigureError(f"{path}:{number}: not a number in '{line.strip()}'")
+        if len(values) != len(names):
+            raise FigureError(f"{path}:{number}: {len(values)} values for {len(names)} columns")
+        rows.append(values)
+    if len(rows) < 2:
+        raise FigureError(f"{path}: fewer than two time points")
+
+    data = np.array(rows)
+    step = np.diff(data[:, 0])
+    if np.any(step < 0):
+        raise FigureError(f"{path}: time runs backwards")
+
+    # ngspice writes a breakpoint twice; the later row stands
+    data = data[np.append(step > 0, True)]
+    return {name: data[:, names.index(name)] for name in COLUMNS}
+
+
+# SKIP BURSTS
+
+def rising_edges(time, signal):
+    """Times at which the signal rises through the middle of its swing."""
+    middle = 0.5 * (signal.min() + signal.max())
+    above = signal > middle
+    index = np.flatnonzero(~above[:-1] & above[1:])
+    fraction = (middle - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def burst_starts(edges, period=PERIOD):
+    """Rising edges that follow at least one skipped clock cycle, and the first edge."""
+    if len(edges) == 0:
+        return edges
+    gaps = np.diff(edges)
+    return np.concatenate(([edges[0]], edges[1:][gaps > 1.5 * period]))
+
+
+def whole_bursts(time, clock, period=PERIOD):
+    """The window from the first burst start to the last, or from the first
+    clock edge to the last one when the pump never skips."""
+    if np.ptp(clock) == 0:
+        raise FigureError("the gated clock never moves, so no burst can be found")
+    edges = rising_edges(time, clock)
+    starts = burst_starts(edges, period)
+    if len(starts) >= 2:
+        return starts[0], starts[-1], len(starts) - 1
+    if len(edges) >= 2 and len(starts) == 1:
+        return edges[0], edges[-1], 0
+    raise FigureError("fewer than two burst starts in the data")
+
+
+# FIGURES
+
+def time_average(time, value, start, stop):
+    """Mean of a piecewise-linear waveform between two times."""
+    grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
+    samples = np.interp(grid, time, value)
+    return np.trapezoid(samples, grid) / (stop - start)
+
+
+def figures(waves, period=PERIOD):
+    time = waves["time"]
+    start, stop, bursts = whole_bursts(time, waves["v(xdut.pclk)"], period)
+    inside = (time >= start) & (time <= stop)
+    vout = waves["v(vout)"]
+    power_in = time_average(time, waves["power_in"], start, stop)
+    power_out = time_average(time, waves["power_out"], start, stop)
+    if power_in <= 0:
+        raise FigureError(f"the cell delivers no power ({power_in:g} W)")
+    return {
+        "vout_mean_v": time_average(time, vout, start, stop),
+        "ripple_mv": 1e3 * np.ptp(vout[inside]),
+        "pin_uw": 1e6 * power_in,
+        "efficiency_pct": 100 * power_out / power_in,
+        "window_us": 1e6 * (stop - start),
+        "bursts": bursts,
+    }
+
+
+def run(argv, bench, compute, formats):
+    """Reads the bench's wrdata file, named or in $SIGNOFF_DIR, and prints
+    its figures as 'name = value'."""
+    parser = argparse.ArgumentParser(prog=bench)
+    parser.add_argument("waveforms", nargs="?", help=f"wrdata file (default: {bench}.txt in $SIGNOFF_DIR)")
+    arguments = parser.parse_args(argv)
+
+    path = arguments.waveforms
+    if path is None:
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            print(f"{bench}: no file given and SIGNOFF_DIR is not set", file=sys.stderr)
+            return 2
+        path = Path(folder) / f"{bench}.txt"
+
+    try:
+        result = compute(read_waveforms(path))
+    except FigureError as error:
+        print(f"{bench}: {error}", file=sys.stderr)
+        return 1
+
+    for name, form in formats.items():
+        print(f"{name} = {result[name]:{form}}")
+    return 0
+
+
+FORMATS = {"vout_mean_v": ".5f", "ripple_mv": ".2f", "pin_uw": ".4f",
+           "efficiency_pct": ".2f", "window_us": ".3f", "bursts": "d"}
+
+
+def main(argv=None):
+    return run(argv, "regulation", figures, FORMATS)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

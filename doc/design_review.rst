@@ -1,0 +1,97 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had no part in it and
+who were given only the requirements and the plan. They worked concrete cases
+through it by hand and with small cycle-by-cycle models of ideal switches. A
+second reading of the plan and the specification added the cases C1 and C2.
+Each case below held for the plan. The table gives the fix and the row, run
+or test that covers it in this design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 30 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - At vin 0.65 V each transfer drops (4 vin - vout) / 3 = 0.47 V, a switch
+       starts with 0.93 V across it and node 3 peaks near 1.7 V. A gate boosted
+       from the high-side node sees up to 1.58 V, an output twin driven from 0
+       to vout sees up to 1.7 V when off, and wells tied to vout would be
+       forward biased.
+     - breaks gate_oxide at every corner
+     - Every gate is clamped to the lower terminal of the off time and lifted
+       by its own boost capacitor: vin through about 0.9 for the input twin,
+       vout through about 0.7 for the output twin. Each p-well follows the
+       lower terminal through two selector transistors.
+     - row gate_oxide (regulation bench, every corner, vin 0.5 and 0.65 V,
+       0 and 4 uA), the sizing script's switch table
+   * - R2
+     - A sample at the clock's falling edge, before branch B's packet lands,
+       lets three packets follow a crossing (119 mV at 15.5 pF, 0.65 V,
+       4 uA), and no stage capacitance meets both pump strength and ripple.
+     - breaks ripple
+     - The comparator's strobe fires 145 to 345 ns after the falling edge
+       (fast_hot to slow_cold), after B's packet has landed. The half-period
+       fallback is not needed while the ripple row keeps 20 mV of margin.
+     - row ripple at every corner; loop-model ripple in the sizing script at
+       every cap corner
+   * - R3
+     - rhigh is 25 % low at res_bcs and 9.5 % lower again at 70 C, so a
+       13.4 MOhm string falls to 9.1 MOhm.
+     - breaks divider_resistance
+     - 16 MOhm nominal.
+     - row divider_resistance at fast_hot
+   * - R4
+     - From zero output at slow_cold the gate can read a latch output as high
+       from about 0.25 V of vout, before the comparator can write it. A
+       power-up state of 'above' parks the output near 0.25 V.
+     - breaks start-up
+     - A rail detector holds the latch at 'below' until vout is about 0.9 V.
+     - startup bench, which starts with the latch at 'above'; the make target
+       startup-forced from vout = 0.3 V
+   * - R5
+     - Start-up at slow_cold runs on the input twins alone. At 12.5 pF a stage
+       the output never reaches 1.155 V if transfers are 81 % complete.
+     - can break startup_time
+     - 16 pF a stage, from the sizing script.
+     - row startup_time; the sizing script's start-up lines
+   * - R6
+     - Kickback of about 8 fC a decision sags vref behind 100 kOhm by about
+       0.1 V and moves the threshold by about 20 mV at vout.
+     - costs margin on mean_output
+     - 4 pF on vref inside the comparator and about 4 pF of capacitive divider
+       on vdiv. The comparator bench keeps the real source impedances and
+       prints the signed offset.
+     - comparator bench; row mean_output
+   * - R7
+     - A model sample that repeats the pump settling takes 40 s, and the CI
+       total reaches 240 CPU minutes.
+     - breaks CI time on two cores
+     - Model samples simulate the blocks alone. Each bench sets minutes, and
+       the measured times are kept in the README.
+     - CI wall time, recorded per bench
+   * - C1
+     - An off switch whose gate is clamped to its receiving node conducts
+       backwards: the output switch at vin 0.65 V holds its gate at vout while
+       node 3 falls to 0.55 V, and returns up to a whole packet. Clamping to
+       the supply-side node instead lets a lift of 0.9 vout reach 1.36 V.
+     - breaks efficiency, or gate_oxide
+     - The clamp ties the gate to the sending node, which is the lower
+       terminal for the whole off time, so no switch conducts backwards. The
+       output twin's lift is held near 0.7 vout, so the start of a transfer
+       sees at most (5 vin - 2 vout) / 3 + 0.7 vout, about 1.1 V.
+     - row gate_oxide at vin 0.65 V; row efficiency
+   * - C2
+     - The oxide limit is checked on nominal devices only. With 12 mV of
+       comparator offset (3 sigma at 4 mV) the divider raises the rail by about
+       24 mV, and the peak passes 1.32 V while every row passes.
+     - can break gate oxide on parts at 3 sigma
+     - The loop model must also print the highest rail peak at plus 3 sigma of
+       offset and divider mismatch, held to 1.32 V in a row of our own. The
+       model is not built yet.
+     - pending item model_rail_peak
