@@ -55,7 +55,7 @@ xcross_ref_n out_ref out_div drain_ref vss sg13_lv_nmos w=2u l=0.5u
 xcross_div_p out_div out_ref vout vout sg13_lv_pmos w=2u l=0.5u
 xcross_ref_p out_ref out_div vout vout sg13_lv_pmos w=2u l=0.5u
 * The equaliser shares the kick of the reset devices between the outputs.
-* Without it the losing output rose 0.12 V above vout at each reset.
+* Without it the output that stayed high rose 0.11 V above vout at a reset.
 xequalise out_div strobe out_ref vout sg13_lv_pmos w=0.3u l=0.13u
 xreset_out_div out_div strobe vout vout sg13_lv_pmos w=0.3u l=0.13u
 xreset_out_ref out_ref strobe vout vout sg13_lv_pmos w=0.3u l=0.13u
@@ -94,13 +94,18 @@ xready_p ready ready_bar vout vout sg13_lv_pmos w=0.3u l=0.13u
 xready_n ready ready_bar vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * START-UP GATE
-* enable is low only for a resolved 'above': above high and below low.
+* enable is low only for a resolved 'above': above and ready high, below low.
+* The NMOS on above and ready are short, so their high threshold reads an
+* output of a rail below about 0.5 V as low. With long ones, a latch held at
+* 'above' on a 0.3 V rail stopped the clock at slow_cold.
 xbelow_bar_p below_bar below vin vin sg13_lv_pmos w=1u l=0.3u
 xbelow_bar_n below_bar below vss vss sg13_lv_nmos w=0.5u l=0.5u
 xenable_p1 enable above vin vin sg13_lv_pmos w=1u l=0.3u
 xenable_p2 enable below_bar vin vin sg13_lv_pmos w=1u l=0.3u
-xenable_n1 enable above enable_mid vss sg13_lv_nmos w=0.5u l=0.5u
-xenable_n2 enable_mid below_bar vss vss sg13_lv_nmos w=0.5u l=0.5u
+xenable_p3 enable ready vin vin sg13_lv_pmos w=1u l=0.3u
+xenable_n1 enable above enable_mid vss sg13_lv_nmos w=0.5u l=0.13u
+xenable_n2 enable_mid below_bar enable_low vss sg13_lv_nmos w=0.5u l=0.5u
+xenable_n3 enable_low ready vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * enable passes while clk is low and is held while clk is high
 xpass_n stored clock_bar enable vss sg13_lv_nmos w=0.5u l=0.5u

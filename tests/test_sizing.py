@@ -238,41 +238,26 @@ def test_unchanged_copy_reads(tmp_path):
     assert kit.bottom_plate == pytest.approx(4.757e-3, rel=1e-3)
 
 
-def test_missing_metal5_line_fails(tmp_path):
+TYPICAL_DENSITY = ".LIB cap_typ\n.param cap_carea = 1.5E-15\n"
+
+# The corner variants still hold their own Metal5 lines, which must not stand
+# in for a missing nominal one.
+BROKEN_KIT = [
+    ("EXTRACT_TECH", " defaultareacap     allm5 metal5 7.136\n", "", "allm5 metal5"),
+    ("EXTRACT_TECH", "allm5 metal5 7.136\n", "allm5 metal5 7.1.36\n", "cannot parse"),
+    ("EXTRACT_TECH", "allm5 metal5 7.136\n", "allm5 metal5 7136\n", "outside"),
+    ("CAPACITOR_CORNERS", TYPICAL_DENSITY, ".LIB cap_typ\n", "cap_typ"),
+    ("CAPACITOR_CORNERS", TYPICAL_DENSITY, ".LIB cap_typ\n.param cap_carea = 1.5E-1S\n", "cannot parse"),
+]
+
+
+@pytest.mark.parametrize("file, old, new, message", BROKEN_KIT,
+                         ids=["missing_metal5", "garbled_metal5", "metal5_unit",
+                              "missing_density", "garbled_density"])
+def test_broken_kit_fails(tmp_path, file, old, new, message):
     root = kit_copy(tmp_path)
-    # The corner variants still hold their own Metal5 lines, which must not stand in
-    edit(root / kit_data.EXTRACT_TECH, " defaultareacap     allm5 metal5 7.136\n", "")
-    with pytest.raises(kit_data.KitDataError, match="allm5 metal5"):
-        sizing.read_kit(root)
-
-
-def test_garbled_metal5_value_fails(tmp_path):
-    root = kit_copy(tmp_path)
-    edit(root / kit_data.EXTRACT_TECH, "allm5 metal5 7.136\n", "allm5 metal5 7.1.36\n")
-    with pytest.raises(kit_data.KitDataError, match="cannot parse"):
-        sizing.read_kit(root)
-
-
-def test_metal5_in_wrong_unit_fails(tmp_path):
-    root = kit_copy(tmp_path)
-    edit(root / kit_data.EXTRACT_TECH, "allm5 metal5 7.136\n", "allm5 metal5 7136\n")
-    with pytest.raises(kit_data.KitDataError, match="outside"):
-        sizing.read_kit(root)
-
-
-def test_missing_typical_density_fails(tmp_path):
-    root = kit_copy(tmp_path)
-    edit(root / kit_data.CAPACITOR_CORNERS, ".LIB cap_typ\n.param cap_carea = 1.5E-15\n",
-         ".LIB cap_typ\n")
-    with pytest.raises(kit_data.KitDataError, match="cap_typ"):
-        sizing.read_kit(root)
-
-
-def test_garbled_typical_density_fails(tmp_path):
-    root = kit_copy(tmp_path)
-    edit(root / kit_data.CAPACITOR_CORNERS, ".LIB cap_typ\n.param cap_carea = 1.5E-15\n",
-         ".LIB cap_typ\n.param cap_carea = 1.5E-1S\n")
-    with pytest.raises(kit_data.KitDataError, match="cannot parse"):
+    edit(root / getattr(kit_data, file), old, new)
+    with pytest.raises(kit_data.KitDataError, match=message):
         sizing.read_kit(root)
 
 

@@ -7,7 +7,7 @@ The comparator tsk_comparator closes the skip-mode loop. Once a clock period, la
 - Clock input. Two inverters on vin buffer clk into clock_bar and clock.
 - Level shifter. Two NMOS pull-downs driven from vin flip a cross-coupled pair of narrow, long PMOS loads on vout, giving high and high_bar at vout level. The pull-downs take their gates from two cross-coupled NAND gates on vin, so at each edge the incoming pull-down turns on before the outgoing one turns off.
 - Strobe delay. While clk is high the ramp node is emptied over about 50 ns and then held at ground. When clk falls, a PMOS connects a 4.3 MOhm rhigh line from vout to the ramp, which charges its 30 fF capacitor and the line's own capacitance. A slow inverter trips on the ramp and sets late. strobe is late AND clk low, so it falls at once when clk rises.
-- StrongARM. An NMOS input pair of 16 um2 a side compares vdiv with vref. Its outputs out_div and out_ref are reset to vout while strobe is low. out_div falls for 'above' (vdiv above vref) and out_ref for 'below'. 4 pF of cap_cmim inside the block holds vref against kickback.
+- StrongARM. An NMOS input pair of 16 um2 a side compares vdiv with vref. Its outputs out_div and out_ref are reset to vout while strobe is low, and an equaliser joins them then. out_div falls for 'above' (vdiv above vref) and out_ref for 'below'. 4 pF of cap_cmim inside the block holds vref against kickback.
 - Synchronising latch. Two NAND gates hold 'above' and 'below'. A falling out_div sets 'above' and a falling out_ref sets 'below'. While the StrongARM resets, both inputs are high and the latch holds. A dummy gate on out_div gives both outputs the same load.
 - Start-up gate. enable is low only for a resolved 'above': above high and below low. It is evaluated on vin, so a latch output on a low rail reads as low. A pass gate hands enable to stored while clk is low, and a clocked keeper holds it while clk is high. pclk is clk AND stored, so it carries whole clock pulses. A driver of 4 um by 0.3 um drives the clock generator's input.
 
@@ -40,6 +40,8 @@ The latch outputs are the internal nodes `above` and `below`. Benches set initia
 | vref capacitor xreference | 51.6 um square, 4 pF | holds vref against kickback |
 | ramp resistor | rhigh, w 0.5 um, l 1350 um | strobe about 260 ns after the falling edge at tt |
 | trigger inverter | w 0.15 um, l 2 um | slow gain stage, the ramp crosses slowly |
+| strobe pull-up xstrobe_p | w 0.15 um, l 1 um | a slow rise of strobe lets the reset devices' charge flow to vout instead of lifting the outputs |
+| equaliser xequalise | w 0.3 um, l 0.13 um | shares the reset kick between the two outputs |
 | ramp reset xramp_reset | w 0.15 um, l 1 um | empties the ramp over about 50 ns, so the trigger's output is not kicked below ground |
 | level shifter loads | w 0.15 um, l 1 um | weak enough that 0.5 V on the pull-downs wins at slow_cold |
 | devices on vin | l 0.3 to 0.5 um | at ss and 0 C a 0.13 um NMOS has a threshold within 30 mV of a 0.5 V cell |
@@ -57,5 +59,6 @@ The results table follows the first whole sign-off run.
 - Offset at fast_hot. With a pair of 4 um by 2 um the offset sigma was 4.45 mV at fast_hot, over the 4 mV limit. The pair is now 8 um by 2 um.
 - Late strobe at slow_cold. With a ramp resistor of 1620 um the strobe came 432 to 456 ns after the falling edge at slow_cold, within 45 ns of the next rising edge. The resistor is now 1350 um long.
 - Kicks below ground. In the whole circuit at fast_hot, the ramp's 5 ns reset kicked late_bar 0.13 V below ground through the trigger inverter, and the inverter after it saw 1.37 V. The reset is now a weak, long device. In the drivers' level shifters, a pull-down driven straight from its phase kicked its node 0.14 V below ground as it turned off (scratch deck of one boost driver at fast_hot). This block's level shifter had the same form, at tt 0.05 V of kick in the whole circuit, and both now take their gates from two cross-coupled NAND gates.
+- Outputs above vout. At slow_cold in the whole circuit the output that stayed high rose to 1.33 V at a reset, with vout at 1.22 V, and both outputs rose by about 0.09 V at each strobe (scratch deck of the block at slow_cold). Channel charge of the reset devices and coupling from the rising output lifted them. An equaliser now joins the outputs during reset, and strobe rises through a weak PMOS. The scratch deck then gave 1.242 V.
 - Operating point. The level shifter and the latches have no defined state while the cell is still dark. The bench sets initial conditions on the latch, the level shifter, the ramp and the rail detector, and takes the divider ratio from the transient's own operating point.
 - Decision taken in one step. At reltol 1e-3 ngspice took the StrongARM's regeneration in one or two steps and landed on either side. The bench uses gear, reltol 1e-4, trtol 1 and steps of at most 2 ns.

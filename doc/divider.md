@@ -9,7 +9,7 @@ The string runs from vout to vss and is built from two unit resistors, each repe
 - 31 main units of 500 kOhm, 15 in the upper string and 16 in the lower one.
 - A trim segment of 25 units of 20 kOhm between the two strings. Each trim unit is 1/800 of the string and the 25 of them together equal one main unit.
 
-The tap vdiv is a node of the trim segment, 8 trim units above the lower string. This gives a ratio of 0.5100 and a threshold of 1.1765 V for vref 0.6 V. The ratio moves in steps of 1/800 (0.125 % of vout, about 2.9 mV of threshold) when the tap moves by one trim unit. A main unit carried from the upper string to the lower one moves it by 25 steps. The comment in the netlist says which node names change. The ratio will be set from whole-circuit runs, so that the mean output, not the threshold, is centred on 1.2 V.
+The tap vdiv is a node of the trim segment, 2 trim units above the lower string. This gives a ratio of 0.5025 and a threshold of 1.1940 V for vref 0.6 V. The ratio moves in steps of 1/800 (0.125 % of vout, about 2.9 mV of threshold) when the tap moves by one trim unit. A main unit carried from the upper string to the lower one moves it by 25 steps. The comment in the netlist says which node names change. The ratio was set from whole-circuit runs, so that the mean output, not the threshold, is centred on 1.2 V. With the first tap, 8 units up for a ratio of 0.5100, the regulation bench gave a mean of 1.172 to 1.174 V at tt, 0.55 V and 4 uA. Six steps down raised the threshold by 17.6 mV, and the same bench then gave 1.188 V.
 
 Every rhigh body terminal goes to vss. The capacitive divider has its bottom plates on the low-impedance nodes (vout for the upper capacitor, vss for the lower one) and both top plates on vdiv. A 20 fF cparasitic stands for the vdiv route to the comparator until the layout is drawn.
 
@@ -27,8 +27,8 @@ Every rhigh body terminal goes to vss. The capacitive divider has its bottom pla
 |---|---|---|---|---|
 | main unit, rhigh | 31 | w 0.5 um, l 154.3 um | 500 kOhm | 16 MOhm in total with the trim segment |
 | trim unit, rhigh | 25 | w 0.5 um, l 6.08 um | 20 kOhm | 1/800 steps, the segment spans one main unit |
-| upper capacitor, cap_cmim | 1 | 37.45 um square | 2.11 pF | about 4 pF in total, see below |
-| lower capacitor, cap_cmim | 1 | 35.25 um square | 1.87 pF | leaves about 40 fF for the comparator gate and route |
+| upper capacitor, cap_cmim | 1 | 37.18 um square | 2.08 pF | about 4 pF in total, see below |
+| lower capacitor, cap_cmim | 1 | 35.53 um square | 1.90 pF | leaves about 40 fF for the comparator gate and route |
 
 We use the narrowest rhigh (0.5 um), which gives the least area and the least capacitance to the substrate for the resistance. At the typical corner a 0.5 um bar measures 3238 Ohm/um plus 320 Ohm of heads (two bars of 5 and 84 um, op runs in ngspice). At fast_hot the sheet resistance is 25 % lower and the temperature coefficient of -2300 ppm/K takes about 9.5 % more, so 16 MOhm nominal comes to 10.9 MOhm, above the specification's 10 MOhm.
 
@@ -36,7 +36,7 @@ Two sizes keep the instance count at 56, because every rhigh instance costs time
 
 ## Capacitive divider
 
-The capacitive ratio is set 2.5 % above the resistive one, at 0.523 against 0.510 (AC run at 10 MHz, typical corner). The string has about 0.24 pF of its own to the substrate, spread along its length. After a step of vout this capacitance makes vdiv lag by up to 2.3 % of the step for tens of microseconds when the capacitors hold exactly the resistive ratio. The larger upper capacitor gives a first step that is slightly too large and cancels most of the lag. The tap time constant is about 4 MOhm times 4 pF, or 16 us.
+The capacitive ratio is set 2.5 % above the resistive one. For the first tap this was 0.523 against 0.510 (AC run at 10 MHz, typical corner). When the tap moved to 0.5025, 30 fF went from the upper capacitor to the lower one, which moves the capacitive ratio by the same 0.0075; no AC run was repeated. The string has about 0.24 pF of its own to the substrate, spread along its length. After a step of vout this capacitance makes vdiv lag by up to 2.3 % of the step for tens of microseconds when the capacitors hold exactly the resistive ratio. The larger upper capacitor gives a first step that is slightly too large and cancels most of the lag. The tap time constant is about 4 MOhm times 4 pF, or 16 us.
 
 The total of about 4 pF holds vdiv within about 2 mV for a kickback of 8 fC.
 
