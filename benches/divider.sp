@@ -16,6 +16,11 @@ xreference vref 0 reference_source
 xdivider rail 0 vdiv tsk_divider
 xcomparator vin vout 0 clk vref vdiv pclk tsk_comparator
 
+* SOLVER
+* As in the whole-circuit benches. With ngspice's defaults the transient
+* stopped at fast_hot with a time step too small as the comparator decided.
+.options method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5 trtol=1 rshunt=1e13 cshunt=2e-15
+
 .control
 save v(rail) v(vdiv) i(vdivider)
 
@@ -30,7 +35,7 @@ echo "ratio = $&ratio"
 
 * KICKBACK
 * Peak-to-peak of vdiv over the last five clock periods
-tran 2n 10u 5u
+tran 2n 10u 5u 2n
 let kickback_mv = (vecmax(v(vdiv)) - vecmin(v(vdiv))) * 1e3
 echo "kickback_mv = $&kickback_mv"
 .endc

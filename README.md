@@ -16,7 +16,25 @@ This is a first cut on transistors. Every block is a schematic and nothing is dr
 
 ## Results
 
-The results table follows the first whole sign-off run.
+Every figure below comes from the schematic netlists, simulated in ngspice with the kit's models by `.ci/run` (`signoff run signoff/tayskip.toml`) on a clean clone. That run ended in SIGNOFF FAIL: the divider bench's transient stopped at fast_hot with a time step too small, so divider_resistance and the planted fault had no value there. The bench now uses the solver settings of the other benches, and its divider_resistance figures below come from `signoff sim signoff/tayskip.toml divider` at each corner after that fix. A whole `.ci/run` of the fixed commit was not completed in this session. The limits are the specification's. The loop model is not built yet, so its three rows stand open in signoff/pending.
+
+| Row | Limit | tt | slow_cold | fast_hot | Conditions |
+|---|---|---|---|---|---|
+| mean_output, V | 1.155 to 1.245 | 1.190 to 1.216 | 1.190 to 1.227 | 1.186 to 1.214 | vin 0.5 and 0.65 V, load 0 and 4 uA |
+| ripple, mV | at most 120 | 39.4 to 64.7 | 40.7 to 75.1 | 36.3 to 69.7 | as above |
+| gate_oxide, V | at most 1.32 | 1.260 | 1.276 | 1.263 | as above, worst device |
+| efficiency, % | at least 30 | 40.7 | 42.1 | 35.6 | vin 0.55 V, 4 uA |
+| efficiency_typical, % (stretch) | at least 42 | 40.7, missed | | | vin 0.55 V, 4 uA |
+| noload_power, uW | at most 6 | 1.71 and 2.40 | | | vin 0.5 and 0.65 V, no load |
+| startup_time, us | at most 200 | 32.7 | 71.5 | 31.2 | vin 0.5 V, 4 uA, from zero |
+| regulates_typical and regulates, V | 1.155 to 1.245 | 1.198 | 1.203 | 1.193 | as above |
+| free_running_start, us (stretch) | at most 200 | not reached in 100 us, missed | | | vin 0.42 V, 4 uA |
+| comparator_offset, mV | sigma at most 4 | 2.08 | 1.80 | 2.76 | 30 mismatch samples |
+| divider_resistance, MOhm | at least 10 | 15.99 | 21.26 | 10.82 | |
+
+At 0.65 V and no load the skip bursts come seldom, so the regulation window held only two burst starts at slow_cold and three at tt, and the means there rest on one and two whole bursts.
+
+`make startup-forced`, which starts from vout = 0.3 V with the latch written to 'above', reached 1.155 V after 87.5 us at slow_cold and 27.8 us at tt, and then held a mean of 1.200 V and 1.201 V (`signoff sim`, vin 0.5 V, 4 uA, schematic).
 
 ## Ports
 
@@ -61,7 +79,14 @@ make test       # the pytest suite: python3 -m pytest -q tests
 
 ## Run times
 
-The run times follow the first whole sign-off run.
+| Bench | Runs | Time of one run |
+|---|---|---|
+| regulation | 15 whole-circuit runs of 60 us | 16 to 25 minutes on one thread, eight side by side |
+| startup | 4 whole-circuit runs, up to 100 us | about 17 minutes at tt to 25 minutes at slow_cold |
+| comparator | 90 mismatch samples | about 30 s of one thread each |
+| divider | 3 runs | a few seconds |
+
+The whole `.ci/run` took 62 minutes of wall time and 357 minutes of CPU on 8 cores.
 
 ## Documents
 

@@ -54,7 +54,7 @@ All figures are from the schematic, simulated in ngspice with the kit's models.
 
 The divider bench powers the divider from its own source at vrail and the comparator from another, so the comparator's current stays out of the resistance. The resistance and the ratio come from the operating point, because the comparator's gate draws no DC current. A 10 us transient with the clock running then gives the peak-to-peak disturbance of vdiv over the last five periods. Each corner took 2.5 to 4.2 s of wall time under `signoff sim`.
 
-The runs marked stand-in load were made before the comparator netlist existed. They used an input stage of the same kind (a 2 um by 1 um sg13_lv input gate, clocked tail, cross-coupled load), run by `signoff sim` in a copy of the project kept outside the repository. Its kickback is smaller than the 8 fC expected of the real comparator, and the capacitor balance rests on its gate. The divider bench has not yet been run with the real comparator.
+The runs marked stand-in load were made before the comparator netlist existed. They used an input stage of the same kind (a 2 um by 1 um sg13_lv input gate, clocked tail, cross-coupled load), run by `signoff sim` in a copy of the project kept outside the repository. Its kickback is smaller than the 8 fC expected of the real comparator, and the capacitor balance rests on its gate. With the real comparator and the present tap, `signoff sim signoff/tayskip.toml divider` gave r_mohm 15.99, 21.26 and 10.82 and ratios 0.5021, 0.5025 and 0.5003 at tt, slow_cold and fast_hot. Its kickback figure was 17.1, 14.2 and 19.7 mV peak to peak, far above the 8 fC plan. That window still holds the comparator's start, and the cause has not been found yet.
 
 The ratio sigma of 0.11 % moves the threshold by 1.3 mV at one sigma.
 
@@ -63,3 +63,4 @@ The ratio sigma of 0.11 % moves the threshold by 1.3 mV at one sigma.
 - Mid-band lag. The first cut sized the capacitors to the resistive ratio, counting only the gate and the route. An AC run showed the ratio falling to 0.486 near 100 kHz against 0.510 at DC and at 10 MHz. The cause is the string's own capacitance to the substrate, about 0.24 pF spread along its length. A step of vout left vdiv 2.3 % of the step low for tens of microseconds. Raising the capacitive ratio by 2.5 % halved the worst error, to within 1.2 % of the step.
 - Simulation cost. The first plan had 109 units, 61 main units of 250 kOhm and a trim segment of 48 units of 15.6 kOhm. A 100 us transient of those 109 rhigh alone at 1 ns steps took 33 s on one thread, close to half of what 56 MOS devices cost. With 500 kOhm main units and 20 kOhm trim units the steps stay finer than 0.25 % of the ratio with 56 instances, and the same transient takes 18 s.
 - Lost ratio. The first bench computed the ratio after the op and printed it after the transient. ngspice keeps a `let` vector in the plot where it was made, so the ratio printed empty. The bench now prints both DC figures straight after the op.
+- Time step too small. With ngspice's default solver settings the bench's transient stopped at fast_hot at 5.5 us as the comparator decided, in the whole sign-off run. It now uses the settings of the whole-circuit benches (gear, reltol 1e-4, abstol 100 pA, vntol 10 uV, trtol 1, cshunt 2 fF, steps of at most 2 ns), and it ran at all three corners.
