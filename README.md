@@ -81,10 +81,10 @@ make test       # the pytest suite: python3 -m pytest -q tests
 
 | Bench | Runs | Time of one run |
 |---|---|---|
-| regulation | 15 whole-circuit runs of 60 us | 16 to 25 minutes on one thread, eight side by side |
-| startup | 4 whole-circuit runs, up to 100 us | about 17 minutes at tt to 25 minutes at slow_cold |
+| regulation | 15 whole-circuit runs of 60 us | 12 to 23 minutes on one thread, eight side by side |
+| startup | 4 whole-circuit runs, up to 100 us | 18 to 28 minutes (28 at slow_cold and at 0.42 V) |
 | comparator | 90 mismatch samples | about 30 s of one thread each |
-| divider | 3 runs | a few seconds |
+| divider | 3 runs | a few seconds (timed under `signoff sim`) |
 
 The whole `.ci/run` took 62 minutes of wall time and 357 minutes of CPU on 8 cores.
 
