@@ -1,9 +1,9 @@
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 XSCHEM_HOME := $(CURDIR)/build/xschem_home
 
-.PHONY: all netlist sizing test typical signoff startup-forced clean
+.PHONY: all netlist sizing layout layout-png test typical signoff startup-forced pump crossings clean
 
-all: netlist sizing
+all: netlist sizing layout
 
 # TOP LEVEL
 netlist: build/ip/tayskip.spice
@@ -15,6 +15,30 @@ build/ip/tayskip.spice: ip/tayskip.sch $(wildcard ip/*.sym)
 	  --tcl "set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/ip" \
 	  -o $(CURDIR)/build/ip $(CURDIR)/ip/tayskip.sch
 	if grep -q 'IS MISSING' $@; then rm $@; exit 1; fi
+
+# LAYOUT
+# Each cell's Magic script writes build/layout/CELL.gds, which the finishing
+# script completes for the kit's DRC and LVS. Paths stay relative, because
+# planted faults build in a copy of the project.
+LAYOUT_CELLS := tsk_divider tsk_comparator
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl ip/%.sp layout/finish_gds.py
+	mkdir -p build/layout
+	rm -f $@ build/layout/$*.magic.gds
+	LAYOUT_GDS=build/layout/$*.magic.gds magic -dnull -noconsole -rcfile $(MAGICRC) $< \
+	  < /dev/null > build/layout/$*.magic.log 2>&1
+	test -s build/layout/$*.magic.gds || { cat build/layout/$*.magic.log; exit 1; }
+	$(PYTHON_EXE) layout/finish_gds.py build/layout/$*.magic.gds $@
+
+# A picture of each built layout, committed in doc/
+layout-png: layout
+	for cell in $(LAYOUT_CELLS); do \
+	  $(PYTHON_EXE) layout/render.py build/layout/$$cell.gds doc/layout_$$cell.png || exit 1; \
+	done
 
 # MODEL
 sizing:
@@ -38,6 +62,34 @@ typical: netlist
 startup-forced: netlist
 	signoff sim signoff/tayskip.toml startup --corner slow_cold --at vdd=0.5 --at iload=4u --at start_rail=0.3
 	signoff sim signoff/tayskip.toml startup --corner tt --at vdd=0.5 --at iload=4u --at start_rail=0.3
+
+# PUMP
+# The pump bench at the three main corners, one after another, each timed.
+pump:
+	for corner in tt slow_cold fast_hot; do \
+	  /usr/bin/time -f "pump $$corner: %e s wall, %U s user" \
+	    signoff sim signoff/tayskip.toml pump --corner $$corner -j 1 || exit 1; \
+	done
+
+# CROSSINGS
+# Each block's shortest bench once at every crossing corner of the
+# specification's ranges, from the schematics. Not part of CI. Each bench
+# runs two corners at a time, and a failed run does not stop the others. The
+# comparator also runs at the main corners, without mismatch, as a reference.
+CROSSINGS := crossings/tayskip_crossings.toml
+CROSSING_CORNERS := ss_hot,ff_hot_low,ff_cold,sf_cold,sf_hot,fs_cold,fs_hot,ss_passives_fast,ff_passives_slow
+
+crossings:
+	mkdir -p build/crossings
+	status=0; \
+	signoff sim $(CROSSINGS) comparator --corner tt,slow_cold,fast_hot,$(CROSSING_CORNERS) --samples 0 -j 2 \
+	  --out build/crossings/comparator > build/crossings/comparator.txt 2>&1 || status=1; \
+	signoff sim $(CROSSINGS) divider --corner $(CROSSING_CORNERS) -j 2 \
+	  --out build/crossings/divider > build/crossings/divider.txt 2>&1 || status=1; \
+	signoff sim $(CROSSINGS) pump --corner $(CROSSING_CORNERS) -j 2 \
+	  --out build/crossings/pump > build/crossings/pump.txt 2>&1 || status=1; \
+	cat build/crossings/comparator.txt build/crossings/divider.txt build/crossings/pump.txt; \
+	exit $$status
 
 clean:
 	rm -rf build

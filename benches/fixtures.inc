@@ -23,17 +23,21 @@ rreference open vref 100k
 .ends reference_source
 
 * LOAD
+* The sink rises with the cell, so the operating point is taken with every
+* supply and load at zero.
 .subckt load_sink vout vss
-iload vout vss {iload}
+iload vout vss pwl(0 0 1u {iload})
 .ends load_sink
 
 * OUTPUT PRE-CHARGE
-* Brings vout to the level given through 1 kOhm during the first 2 us and
-* then lets go, so a run starts at regulation from an operating point taken
-* with every supply at zero.
+* Brings vout to the level given through 1 kOhm from 10 ns to 2 us and then
+* lets go. The switch is open at the operating point, so that is taken with
+* every supply at zero. Closed there, it powered the comparator and the
+* level shifters while vin was dark, their latches had no defined state,
+* and at slow_cold the operating point failed gmin and source stepping.
 .subckt output_precharge vout vss level=1.18
 vprecharge open vss {level}
 sprecharge open vout release vss precharge_switch
-vrelease release vss pwl(0 1 2u 1 2.01u 0)
+vrelease release vss pwl(0 0 10n 1 2u 1 2.01u 0)
 .model precharge_switch sw vt=0.5 vh=0.1 ron=1k roff=1e13
 .ends output_precharge

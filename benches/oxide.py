@@ -221,9 +221,9 @@ def parse_netlist(path):
     return top, cells, globals_
 
 
-def flatten(top, cells, globals_):
-    """Return (device, [drain, gate, source, bulk]) with nodes as ngspice names them."""
-    devices = []
+def leaves(top, cells, globals_):
+    """Yield (where, path, nodes, cell) for every MOS device and kit cell, with
+    nodes as ngspice names them; cell is None for an M card."""
 
     def walk(cell, prefix, portmap, stack):
         for where, name, nodes, child in cell.instances:
@@ -238,10 +238,8 @@ def flatten(top, cells, globals_):
                 else:
                     mapped.append(prefix + node)
             path = prefix + name
-            if child in MOS_CELLS or child is None:
-                if len(mapped) != 4:
-                    raise OxideError(f"{where}: MOS {path} has {len(mapped)} nodes, not d g s b")
-                devices.append((path, mapped))
+            if child in MOS_CELLS or child is None or child in KIT_LEAVES:
+                yield where, path, mapped, child
             elif child in cells:
                 sub = cells[child]
                 if len(mapped) != len(sub.ports):
@@ -249,11 +247,21 @@ def flatten(top, cells, globals_):
                                      f"which has {len(sub.ports)} ports")
                 if child in stack:
                     raise OxideError(f"{where}: {child} instantiates itself")
-                walk(sub, path + ".", dict(zip(sub.ports, mapped)), stack | {child})
-            elif child not in KIT_LEAVES:
+                yield from walk(sub, path + ".", dict(zip(sub.ports, mapped)), stack | {child})
+            else:
                 raise OxideError(f"{where}: {path} uses cell {child}, which is not defined")
 
-    walk(top, "", {}, frozenset())
+    yield from walk(top, "", {}, frozenset())
+
+
+def flatten(top, cells, globals_):
+    """Return (device, [drain, gate, source, bulk]) of every MOS device."""
+    devices = []
+    for where, path, nodes, cell in leaves(top, cells, globals_):
+        if cell in MOS_CELLS or cell is None:
+            if len(nodes) != 4:
+                raise OxideError(f"{where}: MOS {path} has {len(nodes)} nodes, not d g s b")
+            devices.append((path, nodes))
     return devices
 
 
@@ -337,7 +345,9 @@ def read_raw(path):
 
 # OXIDE VOLTAGE
 
-def worst_oxide(devices, names, time, data, start, stop):
+def window(nodes, names, time, data, start, stop):
+    """Return the window's time stamps and a trace of each node, with values
+    interpolated at both ends."""
     if not start < stop:
         raise OxideError(f"window {start:g} s to {stop:g} s is empty")
     # ngspice may end a hair short of its stop time
@@ -353,11 +363,10 @@ def worst_oxide(devices, names, time, data, start, stop):
         raise OxideError(f"no simulated point between {start:g} s and {stop:g} s")
 
     column = {name: index for index, name in enumerate(names)}
-    nodes = sorted({node for _, terminals in devices for node in terminals if node != "0"})
-    for device, terminals in devices:
-        for node in terminals:
-            if node != "0" and node not in column:
-                raise OxideError(f"node {node} of {device} is not in the raw file")
+    nodes = sorted(node for node in set(nodes) if node != "0")
+    for node in nodes:
+        if node not in column:
+            raise OxideError(f"node {node} is not in the raw file")
 
     # window rows plus one on each side, for the edge values
     low = max(first - 1, 0)
@@ -376,11 +385,21 @@ def worst_oxide(devices, names, time, data, start, stop):
         return rows[index] * (1 - weight) + rows[index + 1] * weight
 
     inner = rows[first - low:last - low]
-    window = np.vstack([edge(start), inner, edge(stop)])
+    values = np.vstack([edge(start), inner, edge(stop)])
     stamps = np.concatenate([[start], time[first:last], [stop]])
-    zero = np.zeros(stamps.size)
-    trace = {node: window[:, index] for index, node in enumerate(nodes)}
-    trace["0"] = zero
+    trace = {node: values[:, index] for index, node in enumerate(nodes)}
+    trace["0"] = np.zeros(stamps.size)
+    return stamps, trace
+
+
+def worst_oxide(devices, names, time, data, start, stop):
+    known = set(names)
+    for device, terminals in devices:
+        for node in terminals:
+            if node != "0" and node not in known:
+                raise OxideError(f"node {node} of {device} is not in the raw file")
+    nodes = [node for _, terminals in devices for node in terminals]
+    stamps, trace = window(nodes, names, time, data, start, stop)
 
     worst = (-1.0, None, None, None)
     for device, (drain, gate, source, bulk) in devices:
@@ -392,11 +411,44 @@ def worst_oxide(devices, names, time, data, start, stop):
     return worst
 
 
+# WELL JUNCTIONS
+
+def well_pairs(names):
+    """Return (switch, p-well, deep n-well) for every pair of nodes named
+    SWITCH.well and SWITCH.isolation."""
+    known = set(names)
+    pairs = []
+    for name in names:
+        if name.endswith(".well"):
+            switch = name[:-len(".well")]
+            if switch + ".isolation" in known:
+                pairs.append((switch, name, switch + ".isolation"))
+    return sorted(pairs)
+
+
+def worst_forward_bias(pairs, names, time, data, start, stop):
+    """Largest forward bias of a p-well or of the substrate against its deep
+    n-well, with the switch, the junction and the time."""
+    nodes = [node for _, well, isolation in pairs for node in (well, isolation)]
+    stamps, trace = window(nodes, names, time, data, start, stop)
+
+    worst = (-np.inf, None, None, None)
+    for switch, well, isolation in pairs:
+        for junction, node in (("p-well", well), ("substrate", "0")):
+            bias = trace[node] - trace[isolation]
+            index = int(np.argmax(bias))
+            if bias[index] > worst[0]:
+                worst = (float(bias[index]), switch, junction, float(stamps[index]))
+    return worst
+
+
 def main():
     parser = argparse.ArgumentParser(
         description="Largest gate-oxide voltage of every MOS device in $SIGNOFF_DIR/oxide.raw.")
     parser.add_argument("--start", type=float, required=True, help="window start in seconds")
     parser.add_argument("--stop", type=float, required=True, help="window stop in seconds")
+    parser.add_argument("--junctions", action="store_true",
+                        help="also the largest forward bias of any well junction")
     arguments = parser.parse_args()
 
     try:
@@ -411,12 +463,21 @@ def main():
         names, time, data = read_raw(folder / "oxide.raw")
         value, device, terminal, at = worst_oxide(devices, names, time, data,
                                                   arguments.start, arguments.stop)
+        if arguments.junctions:
+            pairs = well_pairs(names)
+            if not pairs:
+                raise OxideError("no pair of well and isolation nodes in the raw file")
+            bias = worst_forward_bias(pairs, names, time, data, arguments.start, arguments.stop)
     except OxideError as error:
         sys.exit(f"oxide: {error}")
 
     print(f"oxide_v = {value:.6f}")
     print(f"oxide worst: {device} gate-{terminal} at {at * 1e6:.3f} us, "
           f"of {len(devices)} MOS devices")
+    if arguments.junctions:
+        value, switch, junction, at = bias
+        print(f"well_forward_v = {value:.6f}")
+        print(f"well worst: {switch} {junction} at {at * 1e6:.3f} us, of {len(pairs)} deep n-wells")
 
 
 if __name__ == "__main__":

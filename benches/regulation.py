@@ -112,11 +112,20 @@ def figures(waves, period=PERIOD):
     }
 
 
+def after(waves, start):
+    """The waveforms from a time on."""
+    keep = waves["time"] >= start
+    if keep.sum() < 2:
+        raise FigureError(f"fewer than two time points after {1e6 * start:g} us")
+    return {name: values[keep] for name, values in waves.items()}
+
+
 def run(argv, bench, compute, formats):
     """Reads the bench's wrdata file, named or in $SIGNOFF_DIR, and prints
     its figures as 'name = value'."""
     parser = argparse.ArgumentParser(prog=bench)
     parser.add_argument("waveforms", nargs="?", help=f"wrdata file (default: {bench}.txt in $SIGNOFF_DIR)")
+    parser.add_argument("--after", type=float, default=None, help="ignore data before this time, in seconds")
     arguments = parser.parse_args(argv)
 
     path = arguments.waveforms
@@ -128,13 +137,17 @@ def run(argv, bench, compute, formats):
         path = Path(folder) / f"{bench}.txt"
 
     try:
-        result = compute(read_waveforms(path))
+        waves = read_waveforms(path)
+        if arguments.after is not None:
+            waves = after(waves, arguments.after)
+        result = compute(waves)
     except FigureError as error:
         print(f"{bench}: {error}", file=sys.stderr)
         return 1
 
     for name, form in formats.items():
-        print(f"{name} = {result[name]:{form}}")
+        if name in result:
+            print(f"{name} = {result[name]:{form}}")
     return 0
 
 

@@ -14,19 +14,16 @@ xload vout 0 load_sink
 * early and the window holds two of them.
 xprecharge vout 0 output_precharge level=1.18
 
-* SOLVER
-* Steps of at most 2 ns, gear and reltol 1e-4; with longer steps the runs
-* stopped with a time step too small. An abstol of 100 pA lets a latch
-* regenerate without driving the step to zero. With trtol 1, vntol 10 uV and
-* 2 fF on every node, the settings of the comparator bench, a run at tt no
-* longer stops at a strobe after 43 us. rshunt of 10 TOhm, about 30 pA over
-* the whole netlist, ties the nodes that only leakage holds.
-.options method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5 trtol=1 rshunt=1e13 cshunt=2e-15 interp
+.include $ROOT/benches/solver.inc
+.options interp
 .csparam load_current={iload}
 .csparam cell_voltage={vdd}
 
 .control
-tran 5n 60u 10u 2n
+* Steps of at most 2 ns. With 3 to 10 ns a run at tt stopped with a time
+* step too small at a clock edge within 4 us.
+tran 5n 60u 2.5u 2n
+meas tran start_peak_v max v(vout) from=2.5u to=10u
 let power_in = -cell_voltage * i(v.xcell.vcell)
 let power_out = load_current * v(vout)
 set wr_singlescale

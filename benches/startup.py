@@ -8,6 +8,7 @@ from regulation import FigureError, figures, read_waveforms, run  # noqa: E402
 
 REGULATION_LEVEL = 1.155
 SETTLING = 10e-6
+LIMIT = 200e-6
 
 
 def crossing_time(time, value, level):
@@ -24,16 +25,27 @@ def crossing_time(time, value, level):
 
 def startup_figures(waves):
     time = waves["time"]
-    reached = crossing_time(time, waves["v(vout)"], REGULATION_LEVEL)
+    vout = waves["v(vout)"]
+
+    # A run that never reaches the level reports its own length, which must
+    # lie past the limit, so the start-up row reads as missed and not as
+    # unmeasured.
+    if not (vout >= REGULATION_LEVEL).any():
+        if time[-1] < LIMIT:
+            raise FigureError(f"the run ends at {1e6 * time[-1]:.2f} us, before the "
+                              f"{1e6 * LIMIT:.0f} us limit, and never reaches {REGULATION_LEVEL} V")
+        return {"t_reg_us": 1e6 * time[-1], "vout_max_v": float(vout.max())}
+
+    reached = crossing_time(time, vout, REGULATION_LEVEL)
     settled = time >= reached + SETTLING
     if settled.sum() < 2:
         raise FigureError("no data after the output settles")
     regulated = figures({name: values[settled] for name, values in waves.items()})
-    return {"t_reg_us": 1e6 * reached, "vout_mean_v": regulated["vout_mean_v"],
-            "ripple_mv": regulated["ripple_mv"]}
+    return {"t_reg_us": 1e6 * reached, "vout_max_v": float(vout.max()),
+            "vout_mean_v": regulated["vout_mean_v"], "ripple_mv": regulated["ripple_mv"]}
 
 
-FORMATS = {"t_reg_us": ".2f", "vout_mean_v": ".5f", "ripple_mv": ".2f"}
+FORMATS = {"t_reg_us": ".2f", "vout_max_v": ".4f", "vout_mean_v": ".5f", "ripple_mv": ".2f"}
 
 
 def main(argv=None):

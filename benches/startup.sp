@@ -15,9 +15,7 @@ xload vout 0 load_sink
 .param start_rail=0
 .ic v(vout)={start_rail} v(xdut.xcomparator.above)={start_rail} v(xdut.xcomparator.below)=0
 
-* SOLVER
-* As in the regulation bench, with every time step kept.
-.options method=gear reltol=1e-4 abstol=1e-10 vntol=1e-5 trtol=1 rshunt=1e13 cshunt=2e-15
+.include $ROOT/benches/solver.inc
 .csparam load_current={iload}
 .csparam cell_voltage={vdd}
 
@@ -25,12 +23,12 @@ xload vout 0 load_sink
 save v(vout) v(xdut.pclk) i(v.xcell.vcell)
 
 * LENGTH
-* The run stops 20 us after vout first reaches 1.155 V, or at 100 us if it
-* never does. A whole-circuit microsecond costs about 13 s of one thread.
+* The run stops 20 us after vout first reaches 1.155 V, or at 205 us, past
+* the 200 us limit, if it never does.
 stop when v(vout) > 1.155
-tran 5n 100u 0 2n
+tran 5n 205u 0 2n    ; steps of at most 2 ns, as in the regulation bench
 let t_reached = time[length(time) - 1]
-if t_reached lt 99.9e-6
+if t_reached lt 204.9e-6
   let t_end = t_reached + 20e-6
   delete all
   stop when time > $&t_end

@@ -36,8 +36,13 @@ or test that covers it in this design.
        4 uA), and no stage capacitance meets both pump strength and ripple.
      - breaks ripple
      - The comparator's strobe fires 145 to 345 ns after the falling edge
-       (fast_hot to slow_cold), after B's packet has landed. The half-period
-       fallback is not needed while the ripple row keeps 20 mV of margin.
+       (fast_hot to slow_cold). The pump bench later showed that half of
+       B's packet reaches vout only 129 ns (fast_hot) to 432 ns
+       (slow_cold) after that edge, because the clock generator's three
+       delay steps are slower than planned, so the strobe still fires 21 to
+       199 ns before it. The ripple row keeps more than 20 mV of margin at
+       every corner, so the half-period fallback is not taken, and the
+       timing stays open as pending strobe_before_packet.
      - row ripple at every corner; loop-model ripple in the sizing script at
        every cap corner
    * - R3
@@ -95,3 +100,66 @@ or test that covers it in this design.
        offset and divider mismatch, held to 1.32 V in a row of our own. The
        model is not built yet.
      - pending item model_rail_peak
+
+Review of the first whole circuit
+---------------------------------
+
+The first whole circuit was read as netlists, decks and waveforms, and its
+sign-off was run on a clean clone. The cases L1 to L5 held for the circuit as
+it stood then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 30 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - L1
+     - The start-up bench stopped at 100 us, so the free-running start at
+       0.42 V, still rising at 100 us, had no figure.
+     - a row undecided
+     - The bench runs to 205 us unless vout reaches 1.155 V earlier, and on
+       a miss prints the run's length as t_reg_us with the highest vout
+       beside it.
+     - row free_running_start at tt; tests of benches/startup.py
+   * - L2
+     - The regulation bench's operating point at slow_cold with no load
+       failed gmin and source stepping and came from ngspice's transient
+       fallback, after which a run overshot to 1.267 V.
+     - hides faults at the start of every run
+     - The pre-charge switch is open at the operating point and the load
+       rises with the cell, so the operating point is taken with every
+       supply at zero. Closed at t = 0, the switch had powered the
+       comparator's latches and the level shifters with their inputs dark.
+     - every whole-circuit run's log (no transient operating point);
+       start_peak_v of the regulation bench
+   * - L3
+     - The pump's deep n-well junctions were two capacitors, so no figure
+       held their leakage or a forward bias.
+     - a loss or latch-up path unseen
+     - The kit's isolbox stops every whole-circuit run with a time step too
+       small, also with finer steps, tighter tolerances or well contact
+       resistance (six attempts, listed in the whole-circuit notes). The
+       junctions stay capacitors, and the regulation bench prints the
+       largest forward bias of any p-well or of the substrate against its
+       deep n-well.
+     - own row well_forward_bias (at most 0.3 V); pending isolbox_model
+   * - L4
+     - The divider bench showed 14 to 20 mV peak to peak of kickback on
+       vdiv against 2 mV planned.
+     - costs threshold accuracy if it does not settle
+     - The bench prints the residual of vdiv at the next strobe.
+     - divider bench, residual_mv
+   * - L5
+     - A whole-circuit microsecond cost 4 to 8 s of one thread, too slow
+       for a 200 us start and for CI on two cores.
+     - breaks CI time
+     - Profiled. The settings that only the transient fallback's
+       metastable latches had needed (trtol 1, abstol 100 pA, rshunt) are
+       gone, and KLU solves the matrix, so a run takes a little more than
+       half its earlier time. reltol 1e-4 stays: at ngspice's 1e-3 most
+       runs stopped within 30 us.
+     - CI time recorded in the README

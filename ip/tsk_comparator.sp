@@ -26,13 +26,42 @@ xload_high high_bar high vout vout sg13_lv_pmos w=0.15u l=1u
 xload_low high high_bar vout vout sg13_lv_pmos w=0.15u l=1u
 
 * STROBE DELAY
-* The ramp charges through 4.3 MOhm of rhigh once clk falls and is emptied at
+* The ramp charges through 2.2 MOhm of rhigh once clk falls and is emptied at
 * once while clk is high. Charging the resistor's own capacitance each period
 * costs about 0.15 uA from vout.
 xramp_reset ramp high vss vss sg13_lv_nmos w=0.15u l=1u    ; empties the ramp over about 50 ns; a 5 ns reset kicked late_bar 0.13 V below ground
 xramp_charge ramp_top high vout vout sg13_lv_pmos w=0.5u l=0.13u
-xramp_resistor ramp_top ramp vss rhigh w=0.5u l=1350u    ; 4.3 MOhm
-xramp_capacitor ramp vss cap_cmim w=4.5u l=4.5u    ; 30 fF; with the resistor's own 125 fF the strobe fires about 260 ns after clk falls at tt
+xramp_resistor1 ramp_top ramp_segment1 vss rhigh w=0.5u l=25u    ; 2.2 MOhm in all, 750 um of rhigh in thirty straight segments
+xramp_resistor2 ramp_segment1 ramp_segment2 vss rhigh w=0.5u l=25u
+xramp_resistor3 ramp_segment2 ramp_segment3 vss rhigh w=0.5u l=25u
+xramp_resistor4 ramp_segment3 ramp_segment4 vss rhigh w=0.5u l=25u
+xramp_resistor5 ramp_segment4 ramp_segment5 vss rhigh w=0.5u l=25u
+xramp_resistor6 ramp_segment5 ramp_segment6 vss rhigh w=0.5u l=25u
+xramp_resistor7 ramp_segment6 ramp_segment7 vss rhigh w=0.5u l=25u
+xramp_resistor8 ramp_segment7 ramp_segment8 vss rhigh w=0.5u l=25u
+xramp_resistor9 ramp_segment8 ramp_segment9 vss rhigh w=0.5u l=25u
+xramp_resistor10 ramp_segment9 ramp_segment10 vss rhigh w=0.5u l=25u
+xramp_resistor11 ramp_segment10 ramp_segment11 vss rhigh w=0.5u l=25u
+xramp_resistor12 ramp_segment11 ramp_segment12 vss rhigh w=0.5u l=25u
+xramp_resistor13 ramp_segment12 ramp_segment13 vss rhigh w=0.5u l=25u
+xramp_resistor14 ramp_segment13 ramp_segment14 vss rhigh w=0.5u l=25u
+xramp_resistor15 ramp_segment14 ramp_segment15 vss rhigh w=0.5u l=25u
+xramp_resistor16 ramp_segment15 ramp_segment16 vss rhigh w=0.5u l=25u
+xramp_resistor17 ramp_segment16 ramp_segment17 vss rhigh w=0.5u l=25u
+xramp_resistor18 ramp_segment17 ramp_segment18 vss rhigh w=0.5u l=25u
+xramp_resistor19 ramp_segment18 ramp_segment19 vss rhigh w=0.5u l=25u
+xramp_resistor20 ramp_segment19 ramp_segment20 vss rhigh w=0.5u l=25u
+xramp_resistor21 ramp_segment20 ramp_segment21 vss rhigh w=0.5u l=25u
+xramp_resistor22 ramp_segment21 ramp_segment22 vss rhigh w=0.5u l=25u
+xramp_resistor23 ramp_segment22 ramp_segment23 vss rhigh w=0.5u l=25u
+xramp_resistor24 ramp_segment23 ramp_segment24 vss rhigh w=0.5u l=25u
+xramp_resistor25 ramp_segment24 ramp_segment25 vss rhigh w=0.5u l=25u
+xramp_resistor26 ramp_segment25 ramp_segment26 vss rhigh w=0.5u l=25u
+xramp_resistor27 ramp_segment26 ramp_segment27 vss rhigh w=0.5u l=25u
+xramp_resistor28 ramp_segment27 ramp_segment28 vss rhigh w=0.5u l=25u
+xramp_resistor29 ramp_segment28 ramp_segment29 vss rhigh w=0.5u l=25u
+xramp_resistor30 ramp_segment29 ramp vss rhigh w=0.5u l=25u
+xramp_capacitor ramp vss cap_cmim w=4.5u l=4.5u    ; 30 fF; with the line's own capacitance and the wiring the strobe fires about 230 ns after clk falls at tt
 xtrigger_p late_bar ramp vout vout sg13_lv_pmos w=0.15u l=2u    ; narrow and long, the ramp crosses slowly
 xtrigger_n late_bar ramp vss vss sg13_lv_nmos w=0.15u l=2u
 xlate_p late late_bar vout vout sg13_lv_pmos w=0.3u l=0.13u
@@ -43,42 +72,76 @@ xstrobe_bar_p1 strobe_bar late vout vout sg13_lv_pmos w=0.3u l=0.13u
 xstrobe_bar_p2 strobe_bar high_bar vout vout sg13_lv_pmos w=0.3u l=0.13u
 xstrobe_bar_n1 strobe_bar late strobe_mid vss sg13_lv_nmos w=0.3u l=0.13u
 xstrobe_bar_n2 strobe_mid high_bar vss vss sg13_lv_nmos w=0.3u l=0.13u
-xstrobe_p strobe strobe_bar vout vout sg13_lv_pmos w=0.15u l=1u    ; a slow rise lets the reset devices' charge go to vout, not over it
+xstrobe_p strobe strobe_bar vout vout sg13_lv_pmos w=0.6u l=1u    ; a slow rise lets the reset devices' charge go to vout, not over it; four times wider for the drawn strobe's 39 fF of wiring
 xstrobe_n strobe strobe_bar vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * STRONGARM
-xtail tail strobe vss vss sg13_lv_nmos w=2u l=0.13u
-xinput_div drain_div vdiv tail vss sg13_lv_nmos w=8u l=2u    ; 16 um2 a side for the offset limit
-xinput_ref drain_ref vref tail vss sg13_lv_nmos w=8u l=2u
+* The tail is two mirrored halves, so tail and vss sit alike on both sides.
+xtail1 tail strobe vss vss sg13_lv_nmos w=1u l=0.13u
+xtail2 tail strobe vss vss sg13_lv_nmos w=1u l=0.13u
+* The pair is drawn as a common centroid of two units a side.
+xinput_div1 drain_div vdiv tail vss sg13_lv_nmos w=4u l=2u    ; 16 um2 a side for the offset limit
+xinput_div2 drain_div vdiv tail vss sg13_lv_nmos w=4u l=2u
+xinput_ref1 drain_ref vref tail vss sg13_lv_nmos w=4u l=2u
+xinput_ref2 drain_ref vref tail vss sg13_lv_nmos w=4u l=2u
 xcross_div_n out_div out_ref drain_div vss sg13_lv_nmos w=2u l=0.5u    ; long, its mismatch adds to the pair's
 xcross_ref_n out_ref out_div drain_ref vss sg13_lv_nmos w=2u l=0.5u
 xcross_div_p out_div out_ref vout vout sg13_lv_pmos w=2u l=0.5u
 xcross_ref_p out_ref out_div vout vout sg13_lv_pmos w=2u l=0.5u
 * The equaliser shares the kick of the reset devices between the outputs.
 * Without it the output that stayed high rose 0.11 V above vout at a reset.
-xequalise out_div strobe out_ref vout sg13_lv_pmos w=0.3u l=0.13u
-xreset_out_div out_div strobe vout vout sg13_lv_pmos w=0.3u l=0.13u
-xreset_out_ref out_ref strobe vout vout sg13_lv_pmos w=0.3u l=0.13u
-xreset_drain_div drain_div strobe vout vout sg13_lv_pmos w=0.3u l=0.13u
-xreset_drain_ref drain_ref strobe vout vout sg13_lv_pmos w=0.3u l=0.13u
-xreference vref vss cap_cmim w=51.6u l=51.6u    ; 4 pF holds vref against kickback
+* The reset devices are the narrowest, because their channel charge lifts
+* the outputs and drains above vout as the strobe rises. At 0.3 um that was
+* 65 mV, and 1.34 V across the output buffers at slow_cold.
+xequalise out_div strobe out_ref vout sg13_lv_pmos w=0.15u l=0.13u
+xreset_out_div out_div strobe vout vout sg13_lv_pmos w=0.15u l=0.13u    ; resets within the 500 ns of clk high
+xreset_out_ref out_ref strobe vout vout sg13_lv_pmos w=0.15u l=0.13u
+xreset_drain_div drain_div strobe vout vout sg13_lv_pmos w=0.15u l=0.13u
+xreset_drain_ref drain_ref strobe vout vout sg13_lv_pmos w=0.15u l=0.13u
+* The kit draws no MIM over 30 um a side, so the 4 pF is four units.
+xreference1 vref vss cap_cmim w=25.8u l=25.8u    ; 4 pF in all holds vref against kickback
+xreference2 vref vss cap_cmim w=25.8u l=25.8u
+xreference3 vref vss cap_cmim w=25.8u l=25.8u
+xreference4 vref vss cap_cmim w=25.8u l=25.8u
+
+* OUTPUT BUFFERS
+* Two equal inverters carry each output to the latch. Wired straight to the
+* NAND gates, the outputs saw a load that changed with the latch's state, and
+* the comparator repeated its last decision over more than 1 mV at fast_hot.
+xbuffer_div_p out_div_bar out_div vout vout sg13_lv_pmos w=0.3u l=0.13u
+xbuffer_div_n out_div_bar out_div vss vss sg13_lv_nmos w=0.3u l=0.13u
+xbuffer_ref_p out_ref_bar out_ref vout vout sg13_lv_pmos w=0.3u l=0.13u
+xbuffer_ref_n out_ref_bar out_ref vss vss sg13_lv_nmos w=0.3u l=0.13u
+xdrive_div_p latch_div out_div_bar vout vout sg13_lv_pmos w=0.3u l=0.13u
+xdrive_div_n latch_div out_div_bar vss vss sg13_lv_nmos w=0.3u l=0.13u
+xdrive_ref_p latch_ref out_ref_bar vout vout sg13_lv_pmos w=0.3u l=0.13u
+xdrive_ref_n latch_ref out_ref_bar vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * SYNCHRONISING LATCH
-* A NAND latch: out_div falling sets 'above', out_ref falling sets 'below',
-* and both high during reset hold the decision. ready low forces 'below'.
-xabove_p1 above out_div vout vout sg13_lv_pmos w=0.3u l=0.13u
+* A NAND latch: latch_div falling sets 'above', latch_ref falling sets
+* 'below', and both high during reset hold the decision. ready low forces
+* 'below'.
+xabove_p1 above latch_div vout vout sg13_lv_pmos w=0.3u l=0.13u
 xabove_p2 above below vout vout sg13_lv_pmos w=0.3u l=0.13u
-xabove_n1 above out_div above_mid vss sg13_lv_nmos w=0.3u l=0.13u
+xabove_n1 above latch_div above_mid vss sg13_lv_nmos w=0.3u l=0.13u
 xabove_n2 above_mid below vss vss sg13_lv_nmos w=0.3u l=0.13u
-xbelow_p1 below out_ref vout vout sg13_lv_pmos w=0.3u l=0.13u
+xbelow_p1 below latch_ref vout vout sg13_lv_pmos w=0.3u l=0.13u
 xbelow_p2 below above vout vout sg13_lv_pmos w=0.3u l=0.13u
 xbelow_p3 below ready vout vout sg13_lv_pmos w=0.3u l=0.13u
-xbelow_n1 below out_ref below_mid1 vss sg13_lv_nmos w=0.45u l=0.13u
+xbelow_n1 below latch_ref below_mid1 vss sg13_lv_nmos w=0.45u l=0.13u
 xbelow_n2 below_mid1 above below_mid2 vss sg13_lv_nmos w=0.45u l=0.13u
 xbelow_n3 below_mid2 ready vss vss sg13_lv_nmos w=0.45u l=0.13u
 
-* a dummy gate evens the load of the StrongARM's two outputs
-xdummy_div vss out_div vss vss sg13_lv_nmos w=0.15u l=0.13u
+* MATCHING DUMMIES
+* Shorted dummies close the ends of the matched rows. LVS drops them.
+xdummy_input1 vss vss vss vss sg13_lv_nmos w=4u l=2u
+xdummy_input2 vss vss vss vss sg13_lv_nmos w=4u l=2u
+xdummy_input3 vss vss vss vss sg13_lv_nmos w=4u l=2u
+xdummy_input4 vss vss vss vss sg13_lv_nmos w=4u l=2u
+xdummy_cross_n1 vss vss vss vss sg13_lv_nmos w=2u l=0.5u
+xdummy_cross_n2 vss vss vss vss sg13_lv_nmos w=2u l=0.5u
+xdummy_cross_p1 vout vout vout vout sg13_lv_pmos w=2u l=0.5u
+xdummy_cross_p2 vout vout vout vout sg13_lv_pmos w=2u l=0.5u
 
 * RAIL DETECTOR
 * sense rises once vout is a PMOS threshold above vin, against a sink of a few
@@ -125,21 +188,4 @@ xgate_n2 gate_mid stored vss vss sg13_lv_nmos w=1u l=0.5u
 xpclk_p pclk pclk_bar vin vin sg13_lv_pmos w=4u l=0.3u    ; drives the clock generator's input
 xpclk_n pclk pclk_bar vss vss sg13_lv_nmos w=1u l=0.5u
 
-* WIRE LOADS
-xwire_clock clock vss cparasitic c=3f
-xwire_clock_bar clock_bar vss cparasitic c=3f
-xwire_high high vss cparasitic c=1f
-xwire_high_bar high_bar vss cparasitic c=1f
-xwire_late late vss cparasitic c=1f
-xwire_strobe strobe vss cparasitic c=3f
-xwire_tail tail vss cparasitic c=1f
-xwire_out_div out_div vss cparasitic c=1f
-xwire_out_ref out_ref vss cparasitic c=1f
-xwire_above above vss cparasitic c=3f
-xwire_below below vss cparasitic c=3f
-xwire_sense sense vss cparasitic c=1f
-xwire_ready ready vss cparasitic c=1f
-xwire_enable enable vss cparasitic c=1f
-xwire_stored stored vss cparasitic c=1f
-xwire_pclk pclk vss cparasitic c=5f
 .ends tsk_comparator

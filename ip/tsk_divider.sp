@@ -75,5 +75,10 @@ xlower1 lower1 vss vss rhigh w=0.5u l=154.3u
 * both sizes if the comparator's input gate changes much.
 xcap_upper vdiv vout cap_cmim w=37.18u l=37.18u    ; 2.08 pF, bottom plate on vout
 xcap_lower vdiv vss cap_cmim w=35.53u l=35.53u    ; 1.90 pF, plus about 40 fF of gate and route
-xwire vdiv vss cparasitic c=20f    ; vdiv route to the comparator
+
+* DUMMIES
+* One at each end of the interleaved row. Both ends and the body are on vss,
+* so LVS drops them.
+xdummy_left vss vss vss rhigh w=0.5u l=154.3u
+xdummy_right vss vss vss rhigh w=0.5u l=154.3u
 .ends tsk_divider

@@ -18,19 +18,25 @@ P_LINE = "XMP dp gp sp well sg13_lv_pmos w=1u\n+ l=0.13u ng=1    ; continued car
 N_LINE = "xmn dn gn vss bn sg13_lv_nmos w=1u l=0.13u $ bulk above the source\n"
 
 
-def simulate(folder, cells):
-    """Run the case deck with the given cell text, as signoff leaves a run folder."""
+def run_deck(folder, deck, cells):
+    """Run a deck with the given cell text, as signoff leaves a run folder."""
     folder.mkdir()
     pdk_root = os.environ.get("PDK_ROOT")
     assert pdk_root, "PDK_ROOT must point at the kit for the known-answer runs"
     shutil.copy(Path(pdk_root) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder)
-    shutil.copy(CASES / "nested.sp", folder / "run.sp")
+    (folder / "run.sp").write_text(deck)
     (folder / "cells.spice").write_text(cells)
     environment = dict(os.environ, PDK="ihp-sg13g2")
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
                             capture_output=True, text=True, timeout=60)
     assert result.returncode == 0, result.stdout + result.stderr
-    assert (folder / "oxide.raw").is_file() and (folder / "oxide_ascii.raw").is_file()
+    assert (folder / "oxide.raw").is_file()
+    return folder
+
+
+def simulate(folder, cells):
+    run_deck(folder, (CASES / "nested.sp").read_text(), cells)
+    assert (folder / "oxide_ascii.raw").is_file()
     return folder
 
 
@@ -224,3 +230,60 @@ def test_nan_in_window(runs, tmp_path):
 ])
 def test_bad_window(runs, start, stop, words):
     assert_fails(read(runs["p_first"], start, stop), words)
+
+
+# WELL JUNCTIONS
+
+@pytest.fixture(scope="module")
+def wells(tmp_path_factory):
+    deck = (CASES / "junctions.sp").read_text()
+    first = "xfirst well_first isolation_first wells\n"
+    assert first in deck
+    base = tmp_path_factory.mktemp("wells")
+    cells = (CASES / "cells.spice").read_text()
+    return {"first_listed": run_deck(base / "first_listed", deck, cells),
+            "first_last": run_deck(base / "first_last",
+                                   deck.replace(first, "").replace(".control", first + ".control"), cells)}
+
+
+def read_junctions(folder, start, stop):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, str(READER), f"--start={start}", f"--stop={stop}",
+                           "--junctions"], cwd=ROOT, env=environment, capture_output=True,
+                          text=True, timeout=60)
+
+
+def junction_figure(result):
+    assert result.returncode == 0, result.stderr
+    lines = result.stdout.splitlines()
+    value = [line for line in lines if line.startswith("well_forward_v = ")]
+    worst = [line for line in lines if line.startswith("well worst: ")]
+    assert len(value) == 1 and len(worst) == 1, result.stdout
+    assert "=" not in worst[0]
+    return float(value[0].split("=")[1]), worst[0]
+
+
+@pytest.mark.parametrize("order", ["first_listed", "first_last"])
+def test_largest_forward_bias(wells, order):
+    value, worst = junction_figure(read_junctions(wells[order], "1e-6", "10e-6"))
+    assert value == pytest.approx(0.25, abs=1e-4)
+    assert worst == "well worst: xfirst p-well at 3.000 us, of 2 deep n-wells"
+
+
+@pytest.mark.parametrize("order", ["first_listed", "first_last"])
+def test_substrate_junction_and_reverse_bias_ignored(wells, order):
+    # from 5 us the p-well of the first pair is only reverse biased, by up to 0.6 V
+    value, worst = junction_figure(read_junctions(wells[order], "5e-6", "10e-6"))
+    assert value == pytest.approx(0.15, abs=1e-4)
+    assert worst.startswith("well worst: xsecond substrate at 6.000 us")
+
+
+def test_no_well_pair_fails(runs):
+    result = read_junctions(runs["p_first"], *WINDOW)
+    assert_fails(result, "no pair of well and isolation nodes")
+    assert "well_forward_v" not in result.stdout
+
+
+def test_well_pair_outside_window_fails(wells):
+    result = read_junctions(wells["first_listed"], "1e-6", "20e-6")
+    assert_fails(result, "outside the data")

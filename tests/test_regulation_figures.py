@@ -112,3 +112,17 @@ def test_one_burst_fails(tmp_path):
 def test_bad_input_fails(case, capsys):
     assert regulation.main([str(CASES / case)]) == 1
     assert "=" not in capsys.readouterr().out
+
+
+def test_after_drops_the_settling(sawtooth, capsys):
+    """From 9 us the window runs from the burst at 14 us to the one at 26 us."""
+    assert regulation.main([str(sawtooth), "--after", "9e-6"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["window_us"]) == pytest.approx(12.0, abs=0.01)
+    assert int(printed["bursts"]) == 2
+    assert float(printed["vout_mean_v"]) == pytest.approx(1.2, abs=0.5e-3)
+
+
+def test_after_the_data_fails(sawtooth, capsys):
+    assert regulation.main([str(sawtooth), "--after", "40e-6"]) == 1
+    assert "=" not in capsys.readouterr().out

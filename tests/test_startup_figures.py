@@ -54,3 +54,25 @@ def test_bad_input_fails(case, capsys):
 def test_no_folder_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert startup.main([]) == 2
+
+
+def slow_rise(path, length):
+    """vout rises at 5 mV/us from zero and never reaches 1.155 V."""
+    time = np.arange(0, length + 1e-8, 10e-9)
+    vout = 0.005e6 * time
+    clock = burst_clock(time, [1e-6 * k for k in range(1, int(length * 1e6))], pulses=1)
+    write(path, time, vout, clock, np.full_like(time, 10e-6), np.full_like(time, 1e-6))
+    return path
+
+
+def test_miss_reports_length_and_highest_output(tmp_path, capsys):
+    assert startup.main([str(slow_rise(tmp_path / "startup.txt", 205e-6))]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["t_reg_us"]) == pytest.approx(205.0, abs=0.01)
+    assert float(printed["vout_max_v"]) == pytest.approx(1.025, abs=1e-3)
+    assert "vout_mean_v" not in printed
+
+
+def test_miss_before_the_limit_fails(tmp_path, capsys):
+    assert startup.main([str(slow_rise(tmp_path / "startup.txt", 150e-6))]) == 1
+    assert "=" not in capsys.readouterr().out

@@ -2,7 +2,7 @@
 
 Tayskip is a fully integrated step-up converter in IHP SG13G2. It takes 0.5 to 0.65 V from a small photovoltaic cell and holds a regulated 1.2 V rail at up to 4 uA, from 0 to 70 C, with no inductor and its 200 pF output capacitor on chip. A three-stage charge pump in two branches, clocked half a period apart, boosts the cell voltage. Each charge-transfer switch is a pair: one gate is boosted from vin, so the pump starts from a dark rail, and the other from the output rail, so it carries the regulated current once the rail is up. A comparator samples the divided rail once a clock period and gates the pump clock (skip mode).
 
-This is a first cut on transistors. Every block is a schematic and nothing is drawn yet.
+Every block is on transistors. The comparator and the divider are drawn in Magic and checked with the kit's KLayout DRC and netgen LVS, and every whole-circuit run simulates their extracted netlists. The pump, the clock generator and the drivers are schematics, with estimated wire loads.
 
 ```
  vin ─┬──────────────────────────────────────────────┬───────────────────────┐
@@ -53,8 +53,8 @@ At 0.65 V and no load the skip bursts come seldom, so the regulation window held
 | tsk_pump | ip/tsk_pump.sp | two branches of three 16 pF stages, the switch pairs with their clamps, boost capacitors and well selectors, and the 200 pF output capacitor |
 | tsk_clockgen | ip/tsk_clockgen.sp | non-overlapping four-phase clocks for branch A, and the same phases half a period later for branch B |
 | tsk_drivers | ip/tsk_drivers.sp | drivers of the stage capacitors and of the vin boost capacitors, level shifters and drivers of the vout boost capacitors |
-| tsk_comparator | ip/tsk_comparator.sp | level shifter, strobe delay, StrongARM with 4 pF on vref, synchronising latch, rail detector and start-up gate |
-| tsk_divider | ip/tsk_divider.sp | 16 MOhm rhigh string with its tap vdiv and a capacitive divider of about 4 pF |
+| tsk_comparator | ip/tsk_comparator.sp, layout/tsk_comparator.tcl | level shifter, strobe delay, StrongARM with 4 pF on vref, synchronising latch, rail detector and start-up gate; drawn, 16,431 um2 |
+| tsk_divider | ip/tsk_divider.sp, layout/tsk_divider.tcl | 16 MOhm rhigh string with its tap vdiv and a capacitive divider of about 4 pF; drawn, 21,744 um2 |
 
 The top level ip/tayskip.sch joins the five blocks and holds no devices of its own. `make` netlists it with xschem into build/ip/tayskip.spice, which the whole-circuit benches include.
 
@@ -65,15 +65,21 @@ make typical    # start-up and regulation at the typical corner
 make test       # the pytest suite: python3 -m pytest -q tests
 ```
 
-`make` netlists the top level and prints the stage-sizing table. `make signoff` runs the whole sign-off. `make startup-forced` starts the converter from vout = 0.3 V with the latch forced to 'above' at slow_cold and tt; it is not part of CI.
+`make` netlists the top level, prints the stage-sizing table and builds the layouts into build/layout/. `make signoff` runs the whole-circuit sign-off. These targets are not part of CI:
+
+- `make startup-forced` starts the converter from vout = 0.3 V with the latch forced to 'above' at slow_cold and tt.
+- `make pump` runs the pump bench at the three corners.
+- `make crossings` runs the comparator, divider and pump benches at the crossing corners of crossings/tayskip_crossings.toml (doc/crossings.md).
+- `make layout-png` makes the layout pictures in doc/.
 
 ## Tools
 
 - ngspice with the OSDI models of the IHP SG13G2 kit, found under $PDK_ROOT.
 - xschem, for the top-level netlist.
+- Magic, with the kit's device generators, for the layouts, and netgen and KLayout with the kit's decks, which signoff runs for DRC and LVS. The layout scripts need a Python with the klayout module ($PYTHON_EXE).
 - Python 3 with numpy and pytest, which .ci/run installs with pip into build/venv.
 - make, git and rsync, which .ci/run installs with apt when they are missing.
-- signoff, the project's sign-off tool. `signoff run signoff/tayskip.toml` judges every row of the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list in signoff/pending, which CI prints.
+- signoff, the project's sign-off tool. `signoff run signoff/tayskip.toml` judges every row of the specification, and signoff/tsk_comparator.toml and signoff/tsk_divider.toml judge the drawn blocks. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list in signoff/pending, which CI prints.
 
 .ci/run installs what it uses, builds, runs the tests and `signoff run` on every configuration in signoff/, and prints signoff/pending.
 
@@ -93,4 +99,6 @@ The whole `.ci/run` took 62 minutes of wall time and 357 minutes of CPU on 8 cor
 - doc/sizing.md: the stage sizing and its model.
 - doc/comparator.md and doc/divider.md: the two blocks that set the threshold.
 - doc/whole_circuit.md: the whole-circuit benches, their solver settings and the design failures met on the way.
+- doc/layout.md: the floorplans, the matching and the layout sign-off.
+- doc/crossings.md: the pump bench and the block benches at the crossing corners.
 - doc/design_review.rst: the cases of the design review and what covers each.

@@ -11,7 +11,7 @@ The string runs from vout to vss and is built from two unit resistors, each repe
 
 The tap vdiv is a node of the trim segment, 2 trim units above the lower string. This gives a ratio of 0.5025 and a threshold of 1.1940 V for vref 0.6 V. The ratio moves in steps of 1/800 (0.125 % of vout, about 2.9 mV of threshold) when the tap moves by one trim unit. A main unit carried from the upper string to the lower one moves it by 25 steps. The comment in the netlist says which node names change. The ratio was set from whole-circuit runs, so that the mean output, not the threshold, is centred on 1.2 V. With the first tap, 8 units up for a ratio of 0.5100, the regulation bench gave a mean of 1.172 to 1.174 V at tt, 0.55 V and 4 uA. Six steps down raised the threshold by 17.6 mV, and the same bench then gave 1.188 V.
 
-Every rhigh body terminal goes to vss. The capacitive divider has its bottom plates on the low-impedance nodes (vout for the upper capacitor, vss for the lower one) and both top plates on vdiv. A 20 fF cparasitic stands for the vdiv route to the comparator until the layout is drawn.
+Every rhigh body terminal goes to vss. The capacitive divider has its bottom plates on the low-impedance nodes (vout for the upper capacitor, vss for the lower one) and both top plates on vdiv. Two dummy main units, one at each end of the drawn row, are in the netlist too, with both ends and the body on vss. LVS drops them as shorted devices. The wiring of vdiv is no longer estimated in the netlist, because the extracted layout now carries it.
 
 ## Ports
 
@@ -26,6 +26,7 @@ Every rhigh body terminal goes to vss. The capacitive divider has its bottom pla
 | Device | Count | Size | Value | Reason |
 |---|---|---|---|---|
 | main unit, rhigh | 31 | w 0.5 um, l 154.3 um | 500 kOhm | 16 MOhm in total with the trim segment |
+| dummy unit, rhigh | 2 | w 0.5 um, l 154.3 um | shorted | equal neighbours for the row's end units |
 | trim unit, rhigh | 25 | w 0.5 um, l 6.08 um | 20 kOhm | 1/800 steps, the segment spans one main unit |
 | upper capacitor, cap_cmim | 1 | 37.18 um square | 2.08 pF | about 4 pF in total, see below |
 | lower capacitor, cap_cmim | 1 | 35.53 um square | 1.90 pF | leaves about 40 fF for the comparator gate and route |
@@ -34,29 +35,68 @@ We use the narrowest rhigh (0.5 um), which gives the least area and the least ca
 
 Two sizes keep the instance count at 56, because every rhigh instance costs time in each whole-circuit run. A plain string of 800 units of 20 kOhm would give the same steps. In a 100 us transient at 1 ns steps on one thread, the 56 rhigh of the divider took 18 s, against 81 s for 56 sg13_lv MOS devices.
 
+## Layout
+
+layout/tsk_divider.tcl draws the divider in Magic with the kit's own generators for rhigh and cap_cmim, and wires it on straight tracks. It reads every size from ip/tsk_divider.sp, so a size changed in the schematic reaches the layout at the next build. `make layout` runs it and writes build/layout/tsk_divider.gds. Magic leaves nSD and EXTBlock out of rhigh, so layout/finish_gds.py adds both over every rhigh it finds, 0.18 um past the poly as the kit's PCell draws them. Magic writes rppd the same way, and the script takes every such resistor for rhigh, which holds while the project draws no rppd.
+
+- The 33 main units stand in one row at a pitch of 2 um: a dummy, then lower and upper units in turn (16 lower units at the odd places, 15 upper units at the even ones), then a dummy. Both strings have their centroid at the middle unit.
+- Each head rises or falls on a Metal1 stub to a Metal2 track above or below the row. Pairs of the upper string use the inner track and pairs of the lower string the next one, because their spans overlap by one unit.
+- The trim segment stands right of the row's top end, at the same pitch, with neighbours joined head to head on Metal1. vdiv leaves the strap between xtrim3 and xtrim2.
+- The two capacitors stand under the trim segment, one above the other. TopMetal1 joins both top plates to vdiv. The upper capacitor's bottom plate falls to the vout track on Metal5, and the lower one's reaches the top vss track on Metal3.
+- A substrate tap lies under each vss track, and the two tracks are joined at the left.
+- The ports are labelled in the top cell: vout and vss on Metal2, vdiv on Metal1.
+
+The cell measures 125 by 173 um, an area of 21,744 um2 (figure tsk_divider.area_um2 of `signoff run signoff/tsk_divider.toml`). doc/layout_tsk_divider.png is generated from the built GDS by `make layout-png`, which runs layout/render.py.
+
+LVS merges series resistors before it compares sizes, within 1 %. Moving the tap by one trim unit changes the merged resistances by 0.25 %, so LVS does not see it, and the resistance row does not either. A tap moved by more than about four trim units, or a main unit carried to the other string, fails LVS.
+
 ## Capacitive divider
 
 The capacitive ratio is set 2.5 % above the resistive one. For the first tap this was 0.523 against 0.510 (AC run at 10 MHz, typical corner). When the tap moved to 0.5025, 30 fF went from the upper capacitor to the lower one, which moves the capacitive ratio by the same 0.0075; no AC run was repeated. The string has about 0.24 pF of its own to the substrate, spread along its length. After a step of vout this capacitance makes vdiv lag by up to 2.3 % of the step for tens of microseconds when the capacitors hold exactly the resistive ratio. The larger upper capacitor gives a first step that is slightly too large and cancels most of the lag. The tap time constant is about 4 MOhm times 4 pF, or 16 us.
 
-The total of about 4 pF holds vdiv within about 2 mV for a kickback of 8 fC.
+The total of about 4 pF was planned to hold vdiv within about 2 mV for a kickback of 8 fC. The real comparator kicks about eight times harder, as the next sections show.
 
 ## Results
 
-All figures are from the schematic, simulated in ngspice with the kit's models.
-
-| Figure | tt | slow_cold | fast_hot | Run |
+| Figure | tt | slow_cold | fast_hot | Source and run |
 |---|---|---|---|---|
-| r_mohm, resistance vout to vss | 15.999 | 21.266 | 10.863 | divider bench, stand-in load |
-| ratio, vdiv over vout at DC | 0.50999 | 0.51001 | 0.50997 | divider bench, stand-in load |
-| kickback_mv, vdiv peak to peak | 0.55 | 0.16 | 1.55 | divider bench, stand-in load |
-| step error of vdiv, share of a vout step | -1.2 % to +1.0 % | | | transient, 10 mV step, stand-in load |
-| ratio sigma, 30 mismatch seeds | 0.00056 (0.11 %) | | | op, res_typ_mismatch and cap_typ_mismatch, divider alone |
+| r_mohm, resistance vout to vss | 15.979 | 21.260 | 10.808 | extracted layout, divider_resistance bench, `signoff run signoff/tsk_divider.toml` |
+| ratio, vdiv over vout at DC | 0.50188 | 0.50239 | 0.49988 | as above |
+| r_mohm | 15.987 | 21.263 | 10.816 | schematic, divider bench with the comparator, `signoff sim signoff/tayskip.toml divider` |
+| ratio | 0.50214 | 0.50247 | 0.50026 | as above |
+| kickback_mv, vdiv peak to peak | 16.40 | 13.48 | 19.18 | as above |
+| residual_mv, see below | 4.79 | 3.44 | 6.30 | as above |
+| drift_mv, see below | 3.89 | 1.58 | 5.46 | as above |
+| step error of vdiv, share of a vout step | -1.2 % to +1.0 % | | | schematic, first tap, transient of a 10 mV step, stand-in load |
+| ratio sigma, 30 mismatch seeds | 0.00056 (0.11 %) | | | schematic, first tap, op with res_typ_mismatch and cap_typ_mismatch, divider alone |
 
-The divider bench powers the divider from its own source at vrail and the comparator from another, so the comparator's current stays out of the resistance. The resistance and the ratio come from the operating point, because the comparator's gate draws no DC current. A 10 us transient with the clock running then gives the peak-to-peak disturbance of vdiv over the last five periods. Each corner took 2.5 to 4.2 s of wall time under `signoff sim`.
+`signoff run signoff/tsk_divider.toml` ended in SIGNOFF PASS: no error in the kit's KLayout DRC deck, an LVS match in netgen, the divider_resistance row met at all three corners on the extracted netlist, and the planted layout fault caught. The divider_resistance bench loads vdiv with an sg13_lv gate of the comparator's input size (8 um by 2 um) and takes the figures from the operating point.
 
-The runs marked stand-in load were made before the comparator netlist existed. They used an input stage of the same kind (a 2 um by 1 um sg13_lv input gate, clocked tail, cross-coupled load), run by `signoff sim` in a copy of the project kept outside the repository. Its kickback is smaller than the 8 fC expected of the real comparator, and the capacitor balance rests on its gate. With the real comparator and the present tap, `signoff sim signoff/tayskip.toml divider` gave r_mohm 15.99, 21.26 and 10.82 and ratios 0.5021, 0.5025 and 0.5003 at tt, slow_cold and fast_hot. Its kickback figure was 17.1, 14.2 and 19.7 mV peak to peak, far above the 8 fC plan. That window still holds the comparator's start, and the cause has not been found yet.
+The divider bench powers the divider from its own source at vrail and the comparator from another, so the comparator's current stays out of the resistance. The resistance and the ratio come from the operating point, because the comparator's gate draws no DC current. A 10 us transient with the clock running then gives the kickback over the last five periods and the residual over the last four. Its figures above come from the comparator netlist as it stood when they were run, and they move when the comparator's strobe timing changes.
 
-The ratio sigma of 0.11 % moves the threshold by 1.3 mV at one sigma.
+The step error and the ratio sigma were taken with the first tap (0.510) and an input stage of the same kind as the comparator's (a 2 um by 1 um gate), run by `signoff sim` in a copy of the project kept outside the repository. The ratio sigma of 0.11 % moves the threshold by 1.3 mV at one sigma.
+
+## Kickback residual
+
+The comparator's input pair is off during reset, with its tail floating about a threshold below vdiv, and in deep triode during evaluation, with the tail and the drains at ground. Its 16 um2 of gate draws about 65 fC from vdiv at each strobe and gives it back at the reset, so vdiv falls by 13 to 19 mV. The tap's time constant of about 16 us is far longer than the 1 us period, and the string restores almost none of that charge before the reset returns it. The gate draws no DC current, so the mean of vdiv stays at its operating point. For the rest of the period vdiv therefore sits above that mean by the fall times the share of the period spent in evaluation (about a third at tt). This offset is still on vdiv at the next strobe.
+
+The divider bench prints it as residual_mv: vdiv at each strobe less its mean over the period before, the worst of the last four periods, signed. vdiv is read where the strobe passes a tenth of vrail. By half of vrail the tail has begun to fall and part of the new kick is on vdiv already. Read there, the figure of the fix below at fast_hot was -2.08 mV instead of -0.30 mV. The 10 us run does not settle the tap after the comparator's start, so the period mean stands for the operating point, and drift_mv gives the mean at the last strobe less the operating point. The measurement is tested on known signals in tests/test_divider_residual.py.
+
+The residual is above 0.5 mV at every corner. Its cause is in the comparator, which takes the charge at every strobe and holds its evaluation state until the clock rises. The divider can only dilute it.
+
+| Run | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| residual_mv, present comparator | 4.79 | 3.44 | 6.30 |
+| residual_mv, comparator with early reset | -0.18 | -0.05 | -0.30 |
+| kickback_mv, comparator with early reset | 13.37 | 12.68 | 14.44 |
+| residual_mv, capacitive divider 12 times larger | | | 0.59 |
+
+Both fixes were run on signoff's deck of the divider bench, schematic, with a copy of the netlists kept outside the repository.
+
+- Early reset (proposed). A NAND of out_div and out_ref pulls down a node that is precharged while the clock is high and held by a keeper, and that node is a third input of the strobe's NAND. The strobe falls a few nanoseconds after either output does, and stays low until the next clock high. It adds 12 small devices to the comparator. The synchronising latch kept the expected decision at every corner ('above' at tt and fast_hot, 'below' at slow_cold, where vdiv lies under vref). The comparator's offset bench was not run with it.
+- Larger capacitive divider (not taken). Even 12 times the capacitance (about 48 pF, some 32,000 um2 of cap_cmim) left 0.59 mV at fast_hot, and it would stretch the tap's time constant to about 200 us.
+
+The divider is therefore unchanged, and the residual stays open until the comparator ends its evaluation early.
 
 ## Design failures
 
@@ -64,3 +104,4 @@ The ratio sigma of 0.11 % moves the threshold by 1.3 mV at one sigma.
 - Simulation cost. The first plan had 109 units, 61 main units of 250 kOhm and a trim segment of 48 units of 15.6 kOhm. A 100 us transient of those 109 rhigh alone at 1 ns steps took 33 s on one thread, close to half of what 56 MOS devices cost. With 500 kOhm main units and 20 kOhm trim units the steps stay finer than 0.25 % of the ratio with 56 instances, and the same transient takes 18 s.
 - Lost ratio. The first bench computed the ratio after the op and printed it after the transient. ngspice keeps a `let` vector in the plot where it was made, so the ratio printed empty. The bench now prints both DC figures straight after the op.
 - Time step too small. With ngspice's default solver settings the bench's transient stopped at fast_hot at 5.5 us as the comparator decided, in the whole sign-off run. It now uses the settings of the whole-circuit benches (gear, reltol 1e-4, abstol 100 pA, vntol 10 uV, trtol 1, cshunt 2 fF, steps of at most 2 ns), and it ran at all three corners.
+- Open vss join. In the first layout the Metal2 bar that joins the two vss tracks at the left stopped 0.1 um short of both. The kit's deck found two M2.b errors there, and LVS refused the bottom tap, which reached vss only through the substrate. The bar now overlaps both tracks.

@@ -1,28 +1,48 @@
 # Whole circuit
 
-The whole-circuit benches run the netlisted top level, tayskip, with the five blocks as schematics. Both are plain ngspice decks in benches/ that share the fixtures in benches/fixtures.inc.
+The whole-circuit benches run the netlisted top level, tayskip, with every block on transistors. Both are plain ngspice decks in benches/ that share the fixtures in benches/fixtures.inc and the solver settings in benches/solver.inc.
 
 ## Benches
 
 | Bench | Start | Length | Figures |
 |---|---|---|---|
-| regulation | vout pre-charged to 1.18 V through 1 kOhm, released at 2 us | 60 us, saved from 10 us on a 5 ns grid | vout_mean_v, ripple_mv, pin_uw and efficiency_pct over whole skip bursts, oxide_v from 11 us |
-| startup | vout and the latch's 'above' at start_rail (0 V unless forced), 'below' at 0 V | until 20 us after vout first reaches 1.155 V, at most 100 us | t_reg_us, the first time vout reaches 1.155 V, and vout_mean_v and ripple_mv from 10 us later |
+| regulation | operating point with every supply and the load at zero, vout pre-charged to 1.18 V through 1 kOhm from 10 ns and released at 2 us | 60 us, saved from 2.5 us on a 5 ns grid | vout_mean_v, ripple_mv, pin_uw and efficiency_pct over whole skip bursts from 10 us, start_peak_v (highest vout from 2.5 to 10 us), oxide_v and well_forward_v from 11 us |
+| startup | vout and the latch's 'above' at start_rail (0 V unless forced), 'below' at 0 V | until 20 us after vout first reaches 1.155 V, or 205 us | t_reg_us, the first time vout reaches 1.155 V, vout_max_v, and vout_mean_v and ripple_mv from 10 us after the crossing |
 
-The fixtures are the cell behind 20 Ohm with 470 pF at vin, the clock through 1 kOhm with 10 ns edges, vref through 100 kOhm and a current sink on vout. The cell rises over the first microsecond.
+The fixtures are the cell behind 20 Ohm with 470 pF at vin, the clock through 1 kOhm with 10 ns edges, vref through 100 kOhm and a current sink on vout. The cell and the load both rise over the first microsecond.
 
-benches/regulation.py finds the skip bursts from the rising edges of pclk that follow at least one skipped period, and averages over the time from the first burst start to the last. benches/oxide.py reads every MOS device of the simulated netlist and the saved node voltages, and prints the largest |Vgs|, |Vgd| or |Vgb| over the window. The regulation deck writes every node on a 5 ns grid (interp) to keep the file near 100 MB, so the oxide figure reads interpolated voltages and can miss a spike much shorter than 5 ns. benches/startup.py finds the crossing and reuses the burst averages. Each has pytest tests in tests/.
+benches/regulation.py finds the skip bursts from the rising edges of pclk that follow at least one skipped period, and averages over the time from the first burst start to the last. benches/oxide.py reads every MOS device of the simulated netlist and the saved node voltages, and prints the largest |Vgs|, |Vgd| or |Vgb| over the window. With --junctions it also prints the largest forward bias of a pump p-well (node well of a switch) or of the substrate against the switch's deep n-well (node isolation). The regulation deck writes every node on a 5 ns grid (interp), so both figures read interpolated voltages and can miss a spike much shorter than 5 ns. benches/startup.py finds the crossing and reuses the burst averages. A run that never reaches 1.155 V reports its own length as t_reg_us, which must lie past the 200 us limit, and its highest vout. Each script has pytest tests in tests/.
 
 ## Solver settings
 
-Both decks use gear, reltol 1e-4, steps of at most 2 ns, abstol 100 pA, vntol 10 uV, trtol 1, 2 fF on every node (cshunt) and rshunt 10 TOhm. Each setting was added for a run that stopped without it (below). A whole-circuit microsecond takes about 13 s on one thread.
+Both decks use gear, reltol 1e-4, vntol 10 uV, 2 fF on every node (cshunt), steps of at most 2 ns and the KLU solver. Everything else is ngspice's default. The runs below are scratch copies of the regulation deck on the schematic, at the corners named, with the settings changed as shown.
+
+| Settings | Result |
+|---|---|
+| the kept ones | 6 of 6 runs of 30 us ran (tt, slow_cold, fast_hot, 0.5 and 0.65 V, 0 and 4 uA), at 5 to 6 s of one thread a simulated microsecond with the machine shared by twelve runs |
+| reltol 1e-3 | 3 s a microsecond alone, but 13 of 15 runs of 60 us stopped with a time step too small within 30 us, 1 of 4 runs of 14 us with the comparator's wire loads |
+| reltol 1e-3 and trtol 1 | 3 of 6 runs of 30 us stopped |
+| steps of 3, 5 or 10 ns, or none (reltol 1e-3) | stopped at a clock edge within 4 us |
+| without vntol, or without cshunt (reltol 1e-3) | stopped at 3.2 and 4.2 us |
+| trap | ran 16 us, but the mean from 6 to 16 us was 1.128 V against 1.219 V with gear |
+| Sparse in place of KLU | 25 % more time |
+| the earlier settings, trtol 1, abstol 100 pA and rshunt added | 8.2 s a microsecond alone, 1.219 V |
+
+ngspice names the node vin when such a run stops. The stops come within 20 ns of a rising clock edge, as the level shifters flip, or as the strobe fires, where the solver had been taking 2 ns steps up to the event. The earlier settings had been added one by one for runs that stopped after ngspice's transient fallback had left the latches metastable (see below). With the operating point taken at zero supply, trtol 1, abstol 100 pA and rshunt are no longer needed, and with KLU a run takes a little more than half the time it did.
+
+Where the time goes: with the earlier settings a clock period took about 1340 time points. About 410 of them were steps at the 2 ns limit in the quiet parts of the period. The rest came in bursts at the events: about 210 in the 25 ns after clk rises (level shifters, strobe reset and the gated clock), 150 after clk falls, and 140 at the strobe and the pump phases that follow it. Of the analysis time, 88 % went into evaluating the devices (the matrix load) and 7 % into factoring. The divider's 56 rhigh cost 8 % of a run (a scratch run with ideal resistors in their place).
 
 ## Design failures
 
-- Kit isolbox diodes. With the kit's isolbox element on each pump switch's deep n-well, the whole-circuit runs stopped with a time step too small on the isolbox diodes. The wells are now carried by their junction capacitances as cparasitic (110 fF p-well to deep n-well and 15 fF deep n-well to substrate for a 12 um by 14 um well). The leakage and forward conduction of these junctions are not simulated, which the pending item isolbox_model records.
-- Operating point with a lit cell. With the cell at its full voltage from t = 0, the operating point failed at slow_cold, because the pump's wells are then held only by leakage. The cell source now rises over 1 us. The regulation bench pre-charges vout through a switch that lets go at 2 us, in place of initial conditions.
+- Operating point with a powered rail. The pre-charge switch was closed at t = 0, so the operating point had vout at 1.18 V while vin was still dark. The comparator's latches and all the level shifters were then powered with both inputs low and had no defined state, and the pump's wells were held only by leakage. At slow_cold with no load the operating point failed gmin and source stepping, and ngspice fell back to a transient operating point that left the latches metastable. A run started that way pumped for seven periods and overshot to 1.267 V. The switch now opens the run and closes after 10 ns, and the load sink rises with the cell, so the operating point is taken with every supply and load at zero. It then converges at every corner (with ngspice's dynamic gmin stepping, never its transient fallback), and the latches decide in the transient as vout rises.
+- Kit isolbox diodes. The kit's isolbox on each pump switch's deep n-well stops the whole-circuit runs with a time step too small. ngspice names the p-well to deep n-well diode (dinner) of branch A's first switch, the one whose wells float whenever vin and node 1 are equal. The wells are therefore still carried by their junction capacitances as cparasitic (110 fF p-well to deep n-well and 15 fF deep n-well to substrate for a 12 um by 14 um well). The regulation bench prints the largest forward bias of these junctions instead (row well_forward_bias), which shows whether the missing diode current could matter. The attempts, each on the full 60 us regulation bench at the corners named, were:
+  - isolbox w=12u l=14u with the kept settings and steps of at most 1.5 ns: 12 of 15 runs stopped, between 1.2 and 30.5 us, and the start-up run at tt at 36.5 us (the other three were ended unfinished);
+  - steps of at most 1 ns: 3 of 4 runs stopped, between 14.6 and 21.5 us;
+  - reltol 1e-4 with 2 ns steps: 1 of 2 stopped (slow_cold, 14.5 us);
+  - abstol 1 nA: 6 of 7 stopped, with 1.5 or 2 ns steps;
+  - 10 kOhm of well contact resistance in series with each junction: 6 of 6 stopped, between 1.5 and 41.5 us (and 3 of 3 short runs with 500 Ohm);
+  - gear of first order: 2 of 3 stopped within 12 us.
 - Deep n-well on vout. Tied to vout, each deep n-well was forward biased by its p-well during start-up, when the pump nodes rise above vout. Two PMOS selectors now tie it to the higher of the switch's two terminals.
 - Stuck start at slow_cold. The output switch's gate clamp was first driven from its receiving node, vout. During a start from zero vout never rises above node 3, so the clamp never reset the gate and vout stayed at 0.09 V. The clamp now takes node 3 of the other branch, which is high while the switch's own node 3 is low.
 - Overshoot on the boost plates. The gate clamps kicked the output-twin boost plates past the rail at each edge, which raised the oxide figure. The plate inverter on vout was widened to hold them.
-- Latch regeneration. With the default abstol of 1 pA, the regeneration of the comparator's latch drove the time step to zero. An abstol of 100 pA lets it through.
-- Strobe at 43 us. With abstol 100 pA but without trtol 1, vntol 10 uV and cshunt, the regulation run at tt stopped with a time step too small at 43.3 us, as the strobe fired. Scratch runs of the same deck with trtol 1 alone, and with all three, ran the whole 70 us. The decks use all three, as the comparator bench does.
+- Undecided free-running start. The start-up bench stopped at 100 us, so at 0.42 V, where vout was still rising at 100 us, it printed no time at all. It now runs to 205 us and reports the run's length and the highest vout on a miss.
