@@ -57,7 +57,7 @@ save v(xdut.above) v(xdut.below) v(xdut.out_div) v(xdut.out_ref) v(xdut.strobe) 
 * mismatch of its own, so its tap is scaled to the divider's ratio. A separate op, which
 * ignores .ic, failed in some mismatch samples.
 stop when time > 0.1e-6
-tran 20n 8.5u 0 2n
+tran 20n 10.5u 0 2n
 let t_reached = time[length(time) - 1]
 if t_reached lt 0.1e-6
   echo "error: the simulation stopped at $&t_reached s"
@@ -72,14 +72,16 @@ stop when time > $&t_read
 resume
 
 * SEARCH
-* Eight decisions of a successive approximation over +-12 mV, one each clock
+* Ten decisions of a successive approximation over +-12 mV, one each clock
 * period from the first falling edge at 1 us, when the cell has risen. Each
 * decision is read from the StrongARM's outputs 470 ns after its falling edge,
 * and the divider's top is moved then. The bracket keeps the undisturbed input
 * that each decision saw; it moves by microvolts between strobe and reading.
 * Once both ends are found, the next input is the middle of the bracket. The
 * string lags a step of the top by a few per cent, and stepping from the last
-* target let that lag pile up until the bracket stayed above 0.25 mV.
+* target let that lag pile up until the bracket stayed above 0.25 mV. With
+* eight decisions, 3 of 90 samples of the extracted block ended with a bracket
+* wider than 0.5 mV.
 * latch_misses counts the readings at which the synchronising latch disagrees
 * with the StrongARM.
 let reference = 0.6
@@ -88,7 +90,7 @@ let step = 0.006
 let x_above = 1
 let x_below = -1
 let cycle = 0
-let decisions = 8
+let decisions = 10
 let misses = 0
 while cycle lt decisions
   let t_reached = time[length(time) - 1]
@@ -136,7 +138,7 @@ while cycle lt decisions
 end
 
 let t_reached = time[length(time) - 1]
-if t_reached lt 8.5e-6 - 1e-9
+if t_reached lt 10.5e-6 - 1e-9
   echo "error: the simulation stopped at $&t_reached s"
   quit 1
 end

@@ -151,8 +151,12 @@ it stood then.
      - The divider bench showed 14 to 20 mV peak to peak of kickback on
        vdiv against 2 mV planned.
      - costs threshold accuracy if it does not settle
-     - The bench prints the residual of vdiv at the next strobe.
-     - divider bench, residual_mv
+     - The bench prints the residual of vdiv at the next strobe, 3.4 to
+       6.3 mV on the schematic comparator. The cause is the input pair,
+       which draws about 65 fC from vdiv at each strobe and holds it for a
+       third of the period against the tap's 16 us. An early reset of the
+       StrongARM cut it to 0.3 mV in a scratch copy and is not built yet.
+     - divider bench, residual_mv; pending divider_kickback
    * - L5
      - A whole-circuit microsecond cost 4 to 8 s of one thread, too slow
        for a 200 us start and for CI on two cores.

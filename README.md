@@ -16,25 +16,24 @@ Every block is on transistors. The comparator and the divider are drawn in Magic
 
 ## Results
 
-Every figure below comes from the schematic netlists, simulated in ngspice with the kit's models by `.ci/run` (`signoff run signoff/tayskip.toml`) on a clean clone. That run ended in SIGNOFF FAIL: the divider bench's transient stopped at fast_hot with a time step too small, so divider_resistance and the planted fault had no value there. The bench now uses the solver settings of the other benches, and its divider_resistance figures below come from `signoff sim signoff/tayskip.toml divider` at each corner after that fix. A whole `.ci/run` of the fixed commit was not completed in this session. The limits are the specification's. The loop model is not built yet, so its three rows stand open in signoff/pending.
+The figures below come from `.ci/run` on a clean clone of commit 888f975 (`signoff run signoff/tayskip.toml`). The comparator and the divider are their extracted layouts, and the pump, clock generator and drivers their schematics. That run ended in SIGNOFF FAIL, because 3 of the 90 comparator offset samples ended their search with a bracket wider than 0.5 mV and gave no value. The offset bench now takes ten decisions in place of eight, and its figures below come from `signoff sim signoff/tayskip.toml comparator --samples 30` after that change. A whole `.ci/run` of the final commit was not completed. The limits are the specification's. The loop model is not built yet, so its three rows stand open in signoff/pending.
 
 | Row | Limit | tt | slow_cold | fast_hot | Conditions |
 |---|---|---|---|---|---|
-| mean_output, V | 1.155 to 1.245 | 1.190 to 1.216 | 1.190 to 1.227 | 1.186 to 1.214 | vin 0.5 and 0.65 V, load 0 and 4 uA |
-| ripple, mV | at most 120 | 39.4 to 64.7 | 40.7 to 75.1 | 36.3 to 69.7 | as above |
-| gate_oxide, V | at most 1.32 | 1.260 | 1.276 | 1.263 | as above, worst device |
-| efficiency, % | at least 30 | 40.7 | 42.1 | 35.6 | vin 0.55 V, 4 uA |
-| efficiency_typical, % (stretch) | at least 42 | 40.7, missed | | | vin 0.55 V, 4 uA |
-| noload_power, uW | at most 6 | 1.71 and 2.40 | | | vin 0.5 and 0.65 V, no load |
-| startup_time, us | at most 200 | 32.7 | 71.5 | 31.2 | vin 0.5 V, 4 uA, from zero |
-| regulates_typical and regulates, V | 1.155 to 1.245 | 1.198 | 1.203 | 1.193 | as above |
-| free_running_start, us (stretch) | at most 200 | not reached in 100 us, missed | | | vin 0.42 V, 4 uA |
-| comparator_offset, mV | sigma at most 4 | 2.08 | 1.80 | 2.76 | 30 mismatch samples |
-| divider_resistance, MOhm | at least 10 | 15.99 | 21.26 | 10.82 | |
+| mean_output, V | 1.155 to 1.245 | 1.201 to 1.221 | 1.202 to 1.226 | 1.196 to 1.216 | vin 0.5 and 0.65 V, load 0 and 4 uA |
+| ripple, mV | at most 120 | 55.8 to 105.3 | 59.0 to 115.7 | 60.2 to 100.5 | as above |
+| gate_oxide, V | at most 1.32 | 1.296 | 1.301 | 1.273 | as above, worst device |
+| well_forward_bias, V (own row) | at most 0.3 | -0.176 | -0.230 | -0.037 | as above; negative is reverse bias |
+| efficiency, % | at least 30 | 38.9 | 40.8 | 34.9 | vin 0.55 V, 4 uA |
+| efficiency_typical, % (stretch) | at least 42 | 38.9, missed | | | vin 0.55 V, 4 uA |
+| noload_power, uW | at most 6 | 2.22 and 2.94 | | | vin 0.5 and 0.65 V, no load |
+| startup_time, us | at most 200 | 33.3 | 74.9 | 31.7 | vin 0.5 V, 4 uA, from zero |
+| regulates_typical and regulates, V | 1.155 to 1.245 | 1.198 | 1.192 | 1.195 | as above |
+| free_running_start, us (stretch) | at most 200 | not reached in 205 us (highest vout 1.131 V), missed | | | vin 0.42 V, 4 uA |
+| comparator_offset, mV | sigma at most 4 | 1.98 | 1.80 | 2.18 | 30 mismatch samples, extracted |
+| divider_resistance, MOhm | at least 10 | 15.99 | 21.26 | 10.82 | extracted |
 
-At 0.65 V and no load the skip bursts come seldom, so the regulation window held only two burst starts at slow_cold and three at tt, and the means there rest on one and two whole bursts.
-
-`make startup-forced`, which starts from vout = 0.3 V with the latch written to 'above', reached 1.155 V after 87.5 us at slow_cold and 27.8 us at tt, and then held a mean of 1.200 V and 1.201 V (`signoff sim`, vin 0.5 V, 4 uA, schematic).
+The divider bench also prints the kickback left on vdiv at the next strobe (residual_mv): 3.89 mV at tt, 2.27 mV at slow_cold and 5.55 mV at fast_hot, against 0.5 mV wanted (pending divider_kickback). The drawn blocks' own configurations ended in SIGNOFF PASS in that run: signoff/tsk_divider.toml (DRC, LVS, divider_resistance, and the planted layout fault caught by LVS) and signoff/tsk_comparator.toml (DRC, LVS, decision_time of 2 to 3.5 ns against 100 ns).
 
 ## Ports
 
@@ -85,14 +84,16 @@ make test       # the pytest suite: python3 -m pytest -q tests
 
 ## Run times
 
-| Bench | Runs | Time of one run |
-|---|---|---|
-| regulation | 15 whole-circuit runs of 60 us | 12 to 23 minutes on one thread, eight side by side |
-| startup | 4 whole-circuit runs, up to 100 us | 18 to 28 minutes (28 at slow_cold and at 0.42 V) |
-| comparator | 90 mismatch samples | about 30 s of one thread each |
-| divider | 3 runs | a few seconds (timed under `signoff sim`) |
+From the clean-clone `.ci/run` of commit 888f975 on 8 cores, each run on one thread:
 
-The whole `.ci/run` took 62 minutes of wall time and 357 minutes of CPU on 8 cores.
+| Bench | Runs | Time |
+|---|---|---|
+| regulation | 15 whole-circuit runs of 60 us | 79 CPU-minutes, at most 6.7 minutes a run |
+| startup | 4 whole-circuit runs | 41 CPU-minutes, 21 minutes for the run at 0.42 V, which ran 205 us |
+| comparator | 90 mismatch samples of eight decisions | 29 CPU-minutes, now ten decisions, about a quarter more |
+| divider, faults, drawn blocks | 3 runs, two faults, DRC, LVS and extraction | a few minutes |
+
+The whole `.ci/run` took 32 minutes of wall time and about 155 CPU-minutes, measured from the run folders; the script's own CPU line printed zero in that run and now reads the shell's times from a file. The wall time was 2 minutes over the 30-minute aim, because the run at 0.42 V started late. The start-up bench is now listed first, so that run starts at once; this was not timed again. On 2 cores the same work takes about 80 minutes.
 
 ## Documents
 
