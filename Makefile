@@ -75,7 +75,8 @@ pump:
 # Each block's shortest bench once at every crossing corner of the
 # specification's ranges, from the schematics. Not part of CI. Each bench
 # runs two corners at a time, and a failed run does not stop the others. The
-# comparator also runs at the main corners, without mismatch, as a reference.
+# comparator also runs at the main corners, without mismatch, as a reference,
+# and so does the clock generator bench.
 CROSSINGS := crossings/tayskip_crossings.toml
 CROSSING_CORNERS := ss_hot,ff_hot_low,ff_cold,sf_cold,sf_hot,fs_cold,fs_hot,ss_passives_fast,ff_passives_slow
 
@@ -88,7 +89,9 @@ crossings:
 	  --out build/crossings/divider > build/crossings/divider.txt 2>&1 || status=1; \
 	signoff sim $(CROSSINGS) pump --corner $(CROSSING_CORNERS) -j 2 \
 	  --out build/crossings/pump > build/crossings/pump.txt 2>&1 || status=1; \
-	cat build/crossings/comparator.txt build/crossings/divider.txt build/crossings/pump.txt; \
+	signoff sim $(CROSSINGS) clockgen --corner tt,slow_cold,fast_hot,$(CROSSING_CORNERS) -j 2 \
+	  --out build/crossings/clockgen > build/crossings/clockgen.txt 2>&1 || status=1; \
+	cat build/crossings/comparator.txt build/crossings/divider.txt build/crossings/pump.txt build/crossings/clockgen.txt; \
 	exit $$status
 
 clean:

@@ -15,7 +15,7 @@ class FigureError(Exception):
 
 # READING
 
-def read_waveforms(path):
+def read_waveforms(path, columns=COLUMNS):
     """Columns of an ngspice wrdata file written with one scale and vector names."""
     path = Path(path)
     if not path.is_file():
@@ -24,7 +24,7 @@ def read_waveforms(path):
     if not lines:
         raise FigureError(f"{path}: empty")
     names = lines[0].split()
-    missing = [name for name in COLUMNS if name not in names]
+    missing = [name for name in columns if name not in names]
     if missing:
         raise FigureError(f"{path}: no column {', '.join(missing)}")
 
@@ -48,7 +48,7 @@ def read_waveforms(path):
 
     # ngspice writes a breakpoint twice; the later row stands
     data = data[np.append(step > 0, True)]
-    return {name: data[:, names.index(name)] for name in COLUMNS}
+    return {name: data[:, names.index(name)] for name in columns}
 
 
 # SKIP BURSTS

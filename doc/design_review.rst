@@ -35,16 +35,18 @@ or test that covers it in this design.
        lets three packets follow a crossing (119 mV at 15.5 pF, 0.65 V,
        4 uA), and no stage capacitance meets both pump strength and ripple.
      - breaks ripple
-     - The comparator's strobe fires 145 to 345 ns after the falling edge
-       (fast_hot to slow_cold). The pump bench later showed that half of
-       B's packet reaches vout only 129 ns (fast_hot) to 432 ns
-       (slow_cold) after that edge, because the clock generator's three
-       delay steps are slower than planned, so the strobe still fires 21 to
-       199 ns before it. The ripple row keeps more than 20 mV of margin at
-       every corner, so the half-period fallback is not taken, and the
-       timing stays open as pending strobe_before_packet.
+     - The strobe is timed after branch B's packet. The pump bench showed
+       half of that packet reaching vout 129 ns (fast_hot) to 432 ns
+       (slow_cold) after the falling edge, later than the strobe, because
+       the clock generator's three delay steps were slower than planned.
+       The delay resistor is now 80 um, so half of the packet lands 71 to
+       265 ns after the edge, and the comparator's ramp has 34 segments, so
+       the extracted strobe follows it by 40 ns (ss_passives_fast) to
+       171 ns at every main and crossing corner, and fires at least 92 ns
+       before the next rising edge.
      - row ripple at every corner; loop-model ripple in the sizing script at
-       every cap corner
+       every cap corner; the packet and strobe table of the crossing runs;
+       the clock generator bench's phase gaps
    * - R3
      - rhigh is 25 % low at res_bcs and 9.5 % lower again at 70 C, so a
        13.4 MOhm string falls to 9.1 MOhm.
@@ -151,12 +153,13 @@ it stood then.
      - The divider bench showed 14 to 20 mV peak to peak of kickback on
        vdiv against 2 mV planned.
      - costs threshold accuracy if it does not settle
-     - The bench prints the residual of vdiv at the next strobe, 3.4 to
-       6.3 mV on the schematic comparator. The cause is the input pair,
-       which draws about 65 fC from vdiv at each strobe and holds it for a
-       third of the period against the tap's 16 us. An early reset of the
-       StrongARM cut it to 0.3 mV in a scratch copy and is not built yet.
-     - divider bench, residual_mv; pending divider_kickback
+     - The bench prints the residual of vdiv at the next strobe, 2.3 to
+       5.6 mV on the extracted comparator. The cause was the input pair,
+       which draws about 65 fC from vdiv at each strobe and held it for a
+       third of the period against the tap's 16 us. The StrongARM now
+       resets a few nanoseconds after its decision (early reset), and the
+       residual is -0.20 to 0.07 mV.
+     - divider bench, residual_mv at every corner
    * - L5
      - A whole-circuit microsecond cost 4 to 8 s of one thread, too slow
        for a 200 us start and for CI on two cores.
@@ -164,6 +167,8 @@ it stood then.
      - Profiled. The settings that only the transient fallback's
        metastable latches had needed (trtol 1, abstol 100 pA, rshunt) are
        gone, and KLU solves the matrix, so a run takes a little more than
-       half its earlier time. reltol 1e-4 stays: at ngspice's 1e-3 most
-       runs stopped within 30 us.
+       half its earlier time. reltol is 3e-4, which takes 30 % less time
+       than 1e-4 and ran every whole-circuit point. At ngspice's 1e-3 most
+       runs stopped within 30 us. The sign-off configurations run side by
+       side in CI.
      - CI time recorded in the README

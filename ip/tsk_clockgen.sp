@@ -22,11 +22,15 @@ xn2 middle in2 vss vss sg13_lv_nmos w=1u l=0.5u
 .ends tsk_clockgen_nand
 
 * DELAY
-* An rhigh and MIM section ahead of two inverters. The delay follows the
-* resistor and capacitor corners, not the MOS threshold at low vin.
+* An rhigh and MIM section ahead of two inverters. At 0.5 V the first
+* inverter answers the ramp late, so the transistors set more than half of
+* each step at slow_cold. The resistor is as short as the phase gaps at
+* fast_hot allow, 13 ns at the least. At 60 um they fell to 10 ns, while
+* branch B's packet at slow_cold came only 10 % sooner. Wider inverters load
+* the ramp and lengthen the step.
 .subckt tsk_clockgen_delay in out vin vss
-xresistor in slow vss rhigh w=0.5u l=200u    ; 590 kOhm
-xcapacitor slow vss cap_cmim w=6.3u l=6.3u    ; 60 fF, about 35 ns with the resistor and a small charge each edge
+xresistor in slow vss rhigh w=0.5u l=80u    ; 260 kOhm at tt, 340 kOhm at slow_cold
+xcapacitor slow vss cap_cmim w=6.3u l=6.3u    ; 60 fF, steps of 16 ns at fast_hot and 60 ns at slow_cold
 xfirst slow late vin vss tsk_clockgen_inverter
 xsecond late out vin vss tsk_clockgen_inverter
 .ends tsk_clockgen_delay

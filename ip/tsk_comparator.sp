@@ -26,12 +26,12 @@ xload_high high_bar high vout vout sg13_lv_pmos w=0.15u l=1u
 xload_low high high_bar vout vout sg13_lv_pmos w=0.15u l=1u
 
 * STROBE DELAY
-* The ramp charges through 2.2 MOhm of rhigh once clk falls and is emptied at
+* The ramp charges through 2.5 MOhm of rhigh once clk falls and is emptied at
 * once while clk is high. Charging the resistor's own capacitance each period
 * costs about 0.15 uA from vout.
 xramp_reset ramp high vss vss sg13_lv_nmos w=0.15u l=1u    ; empties the ramp over about 50 ns; a 5 ns reset kicked late_bar 0.13 V below ground
 xramp_charge ramp_top high vout vout sg13_lv_pmos w=0.5u l=0.13u
-xramp_resistor1 ramp_top ramp_segment1 vss rhigh w=0.5u l=25u    ; 2.2 MOhm in all, 750 um of rhigh in thirty straight segments
+xramp_resistor1 ramp_top ramp_segment1 vss rhigh w=0.5u l=25u    ; 2.5 MOhm in all, 850 um of rhigh in 34 straight segments
 xramp_resistor2 ramp_segment1 ramp_segment2 vss rhigh w=0.5u l=25u
 xramp_resistor3 ramp_segment2 ramp_segment3 vss rhigh w=0.5u l=25u
 xramp_resistor4 ramp_segment3 ramp_segment4 vss rhigh w=0.5u l=25u
@@ -60,18 +60,24 @@ xramp_resistor26 ramp_segment25 ramp_segment26 vss rhigh w=0.5u l=25u
 xramp_resistor27 ramp_segment26 ramp_segment27 vss rhigh w=0.5u l=25u
 xramp_resistor28 ramp_segment27 ramp_segment28 vss rhigh w=0.5u l=25u
 xramp_resistor29 ramp_segment28 ramp_segment29 vss rhigh w=0.5u l=25u
-xramp_resistor30 ramp_segment29 ramp vss rhigh w=0.5u l=25u
-xramp_capacitor ramp vss cap_cmim w=4.5u l=4.5u    ; 30 fF; with the line's own capacitance and the wiring the strobe fires about 230 ns after clk falls at tt
+xramp_resistor30 ramp_segment29 ramp_segment30 vss rhigh w=0.5u l=25u
+xramp_resistor31 ramp_segment30 ramp_segment31 vss rhigh w=0.5u l=25u
+xramp_resistor32 ramp_segment31 ramp_segment32 vss rhigh w=0.5u l=25u
+xramp_resistor33 ramp_segment32 ramp_segment33 vss rhigh w=0.5u l=25u
+xramp_resistor34 ramp_segment33 ramp vss rhigh w=0.5u l=25u
+xramp_capacitor ramp vss cap_cmim w=4.5u l=4.5u    ; 30 fF; with the line's own capacitance and the wiring the strobe fires about 270 ns after clk falls at tt, after half of branch B's packet at every corner
 xtrigger_p late_bar ramp vout vout sg13_lv_pmos w=0.15u l=2u    ; narrow and long, the ramp crosses slowly
 xtrigger_n late_bar ramp vss vss sg13_lv_nmos w=0.15u l=2u
 xlate_p late late_bar vout vout sg13_lv_pmos w=0.3u l=0.13u
 xlate_n late late_bar vss vss sg13_lv_nmos w=0.15u l=0.13u
 
-* strobe while clk is low and the ramp has fired
+* strobe while clk is low, the ramp has fired and no decision is out yet
 xstrobe_bar_p1 strobe_bar late vout vout sg13_lv_pmos w=0.3u l=0.13u
 xstrobe_bar_p2 strobe_bar high_bar vout vout sg13_lv_pmos w=0.3u l=0.13u
+xstrobe_bar_p3 strobe_bar armed vout vout sg13_lv_pmos w=0.15u l=0.5u    ; weak, as at 0.3 um by 0.13 um the early reset kicked strobe 0.17 V over vout
 xstrobe_bar_n1 strobe_bar late strobe_mid vss sg13_lv_nmos w=0.3u l=0.13u
-xstrobe_bar_n2 strobe_mid high_bar vss vss sg13_lv_nmos w=0.3u l=0.13u
+xstrobe_bar_n3 strobe_mid armed strobe_low vss sg13_lv_nmos w=0.3u l=0.13u    ; above the high_bar device, which then stays at ground when armed falls
+xstrobe_bar_n2 strobe_low high_bar vss vss sg13_lv_nmos w=0.3u l=0.13u
 xstrobe_p strobe strobe_bar vout vout sg13_lv_pmos w=0.6u l=1u    ; a slow rise lets the reset devices' charge go to vout, not over it; four times wider for the drawn strobe's 39 fF of wiring
 xstrobe_n strobe strobe_bar vss vss sg13_lv_nmos w=0.5u l=0.13u
 
@@ -116,6 +122,23 @@ xdrive_div_p latch_div out_div_bar vout vout sg13_lv_pmos w=0.3u l=0.13u
 xdrive_div_n latch_div out_div_bar vss vss sg13_lv_nmos w=0.3u l=0.13u
 xdrive_ref_p latch_ref out_ref_bar vout vout sg13_lv_pmos w=0.3u l=0.13u
 xdrive_ref_n latch_ref out_ref_bar vss vss sg13_lv_nmos w=0.3u l=0.13u
+
+* EARLY RESET
+* armed is set while late is low and falls once a buffered output shows a
+* decision, which ends the strobe a few ns later. armed_bar then holds it low
+* until late falls after the next clk rise, so the strobe fires once a
+* period. Held in evaluation until clk rose, the input pair kept about 65 fC
+* of vdiv's charge for a third of the period, and 2 to 6 mV of it was still on
+* vdiv at the next strobe. late, not high_bar, gates it, because the level
+* shifter's outputs are held only weakly.
+xarm_p1 armed late vout vout sg13_lv_pmos w=0.15u l=0.13u
+xarm_keep armed armed_bar vout vout sg13_lv_pmos w=0.15u l=1u
+xarm_n1 armed late arm_low vss sg13_lv_nmos w=0.15u l=0.13u
+xarm_n2 arm_low out_div_bar vss vss sg13_lv_nmos w=0.3u l=0.13u
+xarm_n3 arm_low out_ref_bar vss vss sg13_lv_nmos w=0.3u l=0.13u
+xarm_n4 arm_low armed_bar vss vss sg13_lv_nmos w=0.3u l=0.13u
+xarmed_bar_p armed_bar armed vout vout sg13_lv_pmos w=0.3u l=0.13u
+xarmed_bar_n armed_bar armed vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * SYNCHRONISING LATCH
 * A NAND latch: latch_div falling sets 'above', latch_ref falling sets

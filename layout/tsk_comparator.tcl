@@ -14,15 +14,18 @@ set spacing 0.42   ;# between device rings in a row
 # ROWS
 # Bottom to top. A name ending in /m is placed mirrored. A centred row is
 # mirror symmetric about the StrongARM's axis: each device and its partner
-# from the other end take slots of the same width.
+# from the other end take slots of the same width. A fourth list holds
+# devices placed after the symmetric part, side_gap further right.
 set rows {
     {input_a  centre {xdummy_input1 xinput_div1 xinput_ref1/m xdummy_input2/m}}
     {input_b  centre {xdummy_input3 xinput_ref2 xinput_div2/m xdummy_input4/m}}
     {cross_n  centre {xdummy_cross_n1 xcross_div_n xtail1 xtail2/m xcross_ref_n/m xdummy_cross_n2/m}}
     {cross_p  centre {xdummy_cross_p1 xcross_div_p xcross_ref_p/m xdummy_cross_p2/m}}
     {reset_p  centre {xdrive_div_p xbuffer_div_p xreset_drain_div xreset_out_div xequalise
-                     xreset_out_ref/m xreset_drain_ref/m xbuffer_ref_p/m xdrive_ref_p/m}}
-    {buffer_n centre {xdrive_div_n xbuffer_div_n xbuffer_ref_n/m xdrive_ref_n/m}}
+                     xreset_out_ref/m xreset_drain_ref/m xbuffer_ref_p/m xdrive_ref_p/m}
+                     {xstrobe_bar_p3 xarm_p1 xarm_keep xarmed_bar_p}}
+    {buffer_n centre {xdrive_div_n xbuffer_div_n xbuffer_ref_n/m xdrive_ref_n/m}
+                     {xarm_n2 xarm_n3 xarm_n4 xarm_n1 xarmed_bar_n xstrobe_bar_n3}}
     {vout_p  left   {xload_high xload_low xabove_p1 xabove_p2 xbelow_p1 xbelow_p2 xbelow_p3
                      xsense_p xsense_hold xready_bar_p xready_p
                      xstrobe_bar_p1 xstrobe_bar_p2 xstrobe_p xlate_p xtrigger_p xramp_charge}}
@@ -38,6 +41,7 @@ set rows {
                      xstored_bar_p xkeep_p1 xkeep_p2 xgate_p1 xgate_p2 xpclk_p}}
 }
 set axis 20.4
+set side_gap 1.0
 
 # The two sides of the StrongARM get mirrored trunks and tracks. strobe and
 # tail, each paired with itself, get two mirrored trunks, so they couple alike
@@ -255,11 +259,11 @@ set channel_edge(resistor) $resistor_top_y
 # device rows, across first; a terminal's height is kept from its row's top
 set placed {}
 foreach row $rows {
-    lassign $row row_name align members
+    lassign $row row_name align members side
     set entries {}
     set widths {}
     set height 0
-    foreach member $members {
+    foreach member [concat $members $side] {
         lassign [split $member /] instance mirror
         if {![info exists mos($instance)]} {error "$instance is not in $netlist"}
         if {[lsearch $placed $instance] >= 0} {error "$instance is placed twice"}
@@ -273,23 +277,28 @@ foreach row $rows {
     }
     load tsk_comparator
 
-    set count [llength $entries]
+    set count [llength $members]
     set slot_widths {}
     for {set i 0} {$i < $count} {incr i} {
         if {$align eq "centre"} {
-            lappend slot_widths [expr {max([lindex $widths $i], [lindex $widths end-$i])}]
+            lappend slot_widths [expr {max([lindex $widths $i], [lindex $widths [expr {$count - 1 - $i}]])}]
         } else {
             lappend slot_widths [lindex $widths $i]
         }
     }
     set total [expr {[tcl::mathop::+ {*}$slot_widths] + $spacing * ($count - 1)}]
     set x [expr {$align eq "centre" ? $axis - $total / 2.0 : 0.0}]
+    lappend slot_widths {*}[lrange $widths $count end]
 
     set devices($row_name) {}
     set terminals(${row_name}_up) {}
     set terminals(${row_name}_down) {}
     foreach entry $entries slot_width $slot_widths width $widths {
         lassign $entry instance cell mirror
+        set in_side [expr {[llength $devices($row_name)] >= $count}]
+        if {[llength $devices($row_name)] == $count} {
+            set x [expr {$x + $side_gap}]
+        }
         lassign $mos($instance) model w l drain gate source body
         set shape $geometry($cell)
         lassign [dict get $shape bounds] bx1 by1 bx2 by2
@@ -301,15 +310,15 @@ foreach row $rows {
             lassign [dict get $shape $terminal] tx ty
             set x_point [expr {$origin_x + $flip * $tx}]
             if {$terminal eq "G"} {
-                lappend terminals(${row_name}_down) [list $net $x_point [expr {-$ty - $by2}] gate]
+                lappend terminals(${row_name}_down) [list $net $x_point [expr {-$ty - $by2}] gate $in_side]
                 lappend gate_tops($row_name) [list $x_point [expr {$ty - $by2}]]
             } else {
-                lappend terminals(${row_name}_up) [list $net $x_point [expr {$ty - $by2}] diffusion]
+                lappend terminals(${row_name}_up) [list $net $x_point [expr {$ty - $by2}] diffusion $in_side]
             }
         }
         # bulk through a via on the guard ring's left corner, or the right one when mirrored
         set ring_x [expr {$origin_x - $flip * ([dict get $shape ring_x] + 0.05)}]
-        lappend terminals(${row_name}_up) [list $body $ring_x [expr {[dict get $shape ring_y] - $by2}] ring]
+        lappend terminals(${row_name}_up) [list $body $ring_x [expr {[dict get $shape ring_y] - $by2}] ring $in_side]
         set x [expr {$x + $slot_width + $spacing}]
     }
     set row_height($row_name) $height
@@ -357,15 +366,22 @@ lappend m5_links(ramp) [list [expr {($pad_y1 + $pad_y2) / 2.0}] $ramp_centre_x]
 # vout as the strobe rose. Either put 1.35 V on the gates that they drive, so
 # neither shares a neighbouring track or trunk slot with the other or with a
 # swinging net of the vout logic. The rail detector's sense node is held as
-# weakly and gets the same rule.
+# weakly and gets the same rule. With the early reset, latch_div and latch_ref
+# return high while clk is still low, and latch_ref beside high_bar lifted it
+# 62 mV over vout. set_gate keeps off above and below, which pulled it 50 mV
+# below ground at a decision, under the level shifter's pull-down on vout.
 set apart {}
 foreach output {high high_bar sense} {
-    foreach aggressor {high high_bar strobe strobe_bar late late_bar above below} {
+    foreach aggressor {high high_bar strobe strobe_bar late late_bar above below armed armed_bar latch_div latch_ref} {
         if {$aggressor ne $output} {
             dict lappend apart $output $aggressor
             dict lappend apart $aggressor $output
         }
     }
+}
+foreach aggressor {above below} {
+    dict lappend apart set_gate $aggressor
+    dict lappend apart $aggressor set_gate
 }
 
 # True if a net to keep apart from this one runs beside it, in the place
@@ -390,16 +406,25 @@ proc beside_apart {table index net low high margin} {
 # every capacitor plate. Ports take slots at the right edge. Any other trunk
 # takes the free slot nearest the middle of its terminals, so its tracks stay
 # short, and the StrongARM's pairs take mirrored slots. A slot is shared by
-# trunks whose channels do not overlap.
+# trunks whose channels do not overlap. Terminals in a side group count only
+# for a net that has no other, so a side group leaves the trunks of the
+# strobe delay where they were tuned.
 foreach channel $channels {
     set index [lsearch $channels $channel]
     foreach terminal $terminals($channel) {
-        lassign $terminal net x
+        lassign $terminal net x y kind in_side
         if {![info exists net_channels($net)] || [lsearch $net_channels($net) $index] < 0} {
             lappend net_channels($net) $index
         }
-        lappend net_xs($net) $x
+        if {$in_side eq "" || !$in_side} {
+            lappend net_xs($net) $x
+        } else {
+            lappend side_xs($net) $x
+        }
     }
+}
+foreach net [array names side_xs] {
+    if {![info exists net_xs($net)]} {set net_xs($net) $side_xs($net)}
 }
 foreach port $ports {
     if {![info exists net_channels($port)]} {error "port $port has no terminal"}

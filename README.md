@@ -52,7 +52,7 @@ The divider bench also prints the kickback left on vdiv at the next strobe (resi
 | tsk_pump | ip/tsk_pump.sp | two branches of three 16 pF stages, the switch pairs with their clamps, boost capacitors and well selectors, and the 200 pF output capacitor |
 | tsk_clockgen | ip/tsk_clockgen.sp | non-overlapping four-phase clocks for branch A, and the same phases half a period later for branch B |
 | tsk_drivers | ip/tsk_drivers.sp | drivers of the stage capacitors and of the vin boost capacitors, level shifters and drivers of the vout boost capacitors |
-| tsk_comparator | ip/tsk_comparator.sp, layout/tsk_comparator.tcl | level shifter, strobe delay, StrongARM with 4 pF on vref, synchronising latch, rail detector and start-up gate; drawn, 16,431 um2 |
+| tsk_comparator | ip/tsk_comparator.sp, layout/tsk_comparator.tcl | level shifter, strobe delay, StrongARM with 4 pF on vref, synchronising latch, rail detector and start-up gate; drawn, 16,736 um2 |
 | tsk_divider | ip/tsk_divider.sp, layout/tsk_divider.tcl | 16 MOhm rhigh string with its tap vdiv and a capacitive divider of about 4 pF; drawn, 21,744 um2 |
 
 The top level ip/tayskip.sch joins the five blocks and holds no devices of its own. `make` netlists it with xschem into build/ip/tayskip.spice, which the whole-circuit benches include.

@@ -64,9 +64,9 @@ The total of about 4 pF was planned to hold vdiv within about 2 mV for a kickbac
 | ratio, vdiv over vout at DC | 0.50188 | 0.50239 | 0.49988 | as above |
 | r_mohm | 15.987 | 21.263 | 10.816 | schematic, divider bench with the comparator, `signoff sim signoff/tayskip.toml divider` |
 | ratio | 0.50214 | 0.50247 | 0.50026 | as above |
-| kickback_mv, vdiv peak to peak | 16.40 | 13.48 | 19.18 | as above |
-| residual_mv, see below | 4.79 | 3.44 | 6.30 | as above |
-| drift_mv, see below | 3.89 | 1.58 | 5.46 | as above |
+| kickback_mv, vdiv peak to peak | 15.99 | 12.98 | 19.01 | extracted comparator and divider, divider bench, `signoff sim signoff/tayskip.toml divider`, with the early reset |
+| residual_mv, see below | -0.07 | 0.07 | -0.20 | as above |
+| drift_mv, see below | 5.96 | 2.89 | 8.92 | as above |
 | step error of vdiv, share of a vout step | -1.2 % to +1.0 % | | | schematic, first tap, transient of a 10 mV step, stand-in load |
 | ratio sigma, 30 mismatch seeds | 0.00056 (0.11 %) | | | schematic, first tap, op with res_typ_mismatch and cap_typ_mismatch, divider alone |
 
@@ -78,25 +78,43 @@ The step error and the ratio sigma were taken with the first tap (0.510) and an 
 
 ## Kickback residual
 
-The comparator's input pair is off during reset, with its tail floating about a threshold below vdiv, and in deep triode during evaluation, with the tail and the drains at ground. Its 16 um2 of gate draws about 65 fC from vdiv at each strobe and gives it back at the reset, so vdiv falls by 13 to 19 mV. The tap's time constant of about 16 us is far longer than the 1 us period, and the string restores almost none of that charge before the reset returns it. The gate draws no DC current, so the mean of vdiv stays at its operating point. For the rest of the period vdiv therefore sits above that mean by the fall times the share of the period spent in evaluation (about a third at tt). This offset is still on vdiv at the next strobe.
+The comparator's input pair is off during reset, with its tail floating about a threshold below vdiv, and in deep triode during evaluation, with the tail and the drains at ground. Its 16 um2 of gate draws about 65 fC from vdiv at each strobe and gives it back at the reset, so vdiv falls by 13 to 19 mV. The tap's time constant of about 16 us is far longer than the 1 us period, and the string restores almost none of that charge before the reset returns it. The gate draws no DC current, so the mean of vdiv stays at its operating point. Between resets vdiv therefore sits above that mean by the fall times the share of the period spent in evaluation, and that offset is still on vdiv at the next strobe. The comparator used to stay in evaluation until clk rose, about a third of the period at tt. It now resets 4.6 to 7.4 ns after the strobe rises, as soon as a decision is out (Comparator, section Early reset), and the residual is within 0.2 mV.
 
-The divider bench prints it as residual_mv: vdiv at each strobe less its mean over the period before, the worst of the last four periods, signed. vdiv is read where the strobe passes a tenth of vrail. By half of vrail the tail has begun to fall and part of the new kick is on vdiv already. Read there, the figure of the fix below at fast_hot was -2.08 mV instead of -0.30 mV. The 10 us run does not settle the tap after the comparator's start, so the period mean stands for the operating point, and drift_mv gives the mean at the last strobe less the operating point. The measurement is tested on known signals in tests/test_divider_residual.py.
+The divider bench prints it as residual_mv: vdiv at each strobe less its mean over the period before, the worst of the last four periods, signed. vdiv is read where the strobe passes a tenth of vrail. By half of vrail the tail has begun to fall and part of the new kick is on vdiv already. Read there, a schematic scratch copy of the early reset gave -2.08 mV at fast_hot instead of -0.30 mV. The 10 us run does not settle the tap after the comparator's start, so the period mean stands for the operating point, and drift_mv gives the mean at the last strobe less the operating point. The measurement is tested on known signals in tests/test_divider_residual.py.
 
-The residual is above 0.5 mV at every corner. Its cause is in the comparator, which takes the charge at every strobe and holds its evaluation state until the clock rises. The divider can only dilute it.
+All figures below come from the divider bench with the extracted comparator and divider, `signoff sim signoff/tayskip.toml divider --corner tt,slow_cold,fast_hot -j 2`. The figures before the early reset come from the same command on the earlier layout, which reproduced those of the whole-circuit sign-off run. The comparator's ramp later grew from thirty to 34 segments, which moves the strobe 20 to 60 ns later (Comparator, section Results), and the same command then gave residual_mv of -0.07, 0.07 and -0.20 mV again, kickback_mv within 0.01 mV and drift_mv within 0.02 mV of the table.
 
-| Run | tt | slow_cold | fast_hot |
+| Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| residual_mv, present comparator | 4.79 | 3.44 | 6.30 |
-| residual_mv, comparator with early reset | -0.18 | -0.05 | -0.30 |
-| kickback_mv, comparator with early reset | 13.37 | 12.68 | 14.44 |
+| residual_mv, with the early reset | -0.07 | 0.07 | -0.20 |
+| residual_mv, before | 3.89 | 2.27 | 5.55 |
+| kickback_mv, with the early reset | 15.99 | 12.98 | 19.01 |
+| kickback_mv, before | 15.73 | 12.87 | 18.57 |
+| drift_mv, with the early reset | 5.96 | 2.89 | 8.92 |
+| drift_mv, before | 3.39 | 1.37 | 5.32 |
+
+The residual is within 0.5 mV at every corner. kickback_mv and drift_mv grew, and both come from the bench's start. At the operating point the comparator is still unpowered, and its pair sits in triode with the tail and drains at ground, holding the charge of an evaluation. Once powered, the pair gives that charge back, and the tap then settles towards its operating point over tens of microseconds. Before the early reset the pair took the charge again for a third of each period, so less of it was returned on average. drift_mv is this settling, and kickback_mv, the peak-to-peak over the last five periods, includes its slope. A scratch copy of the bench run to 40 us, with the figures read from 35 us on (fast_hot, extracted), showed it:
+
+| Figure, fast_hot, 35 to 40 us | with the early reset | before |
+|---|---|---|
+| residual_mv | 0.09 | 5.64 |
+| kickback_mv | 16.68 | 17.33 |
+| drift_mv | 3.11 | 1.81 |
+
+The drift falls by the same factor in both, and by then the kickback is smaller with the early reset than before.
+
+Two fixes were tried on signoff's deck of the divider bench, schematic, with a copy of the netlists kept outside the repository:
+
+| Run, schematic | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| residual_mv, first cut of the early reset | -0.18 | -0.05 | -0.30 |
+| kickback_mv, first cut of the early reset | 13.37 | 12.68 | 14.44 |
 | residual_mv, capacitive divider 12 times larger | | | 0.59 |
 
-Both fixes were run on signoff's deck of the divider bench, schematic, with a copy of the netlists kept outside the repository.
-
-- Early reset (proposed). A NAND of out_div and out_ref pulls down a node that is precharged while the clock is high and held by a keeper, and that node is a third input of the strobe's NAND. The strobe falls a few nanoseconds after either output does, and stays low until the next clock high. It adds 12 small devices to the comparator. The synchronising latch kept the expected decision at every corner ('above' at tt and fast_hot, 'below' at slow_cold, where vdiv lies under vref). The comparator's offset bench was not run with it.
+- Early reset (built). The first cut took a NAND of out_div and out_ref. The built one reads the buffered outputs and is gated by late (Comparator, section Early reset).
 - Larger capacitive divider (not taken). Even 12 times the capacitance (about 48 pF, some 32,000 um2 of cap_cmim) left 0.59 mV at fast_hot, and it would stretch the tap's time constant to about 200 us.
 
-The divider is therefore unchanged, and the residual stays open until the comparator ends its evaluation early.
+The divider itself is unchanged.
 
 ## Design failures
 

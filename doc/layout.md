@@ -5,7 +5,7 @@ The comparator and the divider are drawn in Magic, each by one script in layout/
 | Cell | Size, um | Area, um2 | Picture |
 |---|---|---|---|
 | tsk_divider | 125 by 173 | 21,744 | doc/layout_tsk_divider.png |
-| tsk_comparator | 84.6 by 194.3 | 16,431 | doc/layout_tsk_comparator.png |
+| tsk_comparator | 84.6 by 197.9 | 16,736 | doc/layout_tsk_comparator.png |
 
 The areas are the figures CELL.area_um2 of `signoff run signoff/tsk_divider.toml` and `signoff run signoff/tsk_comparator.toml`. The pictures are generated from the built GDS by `make layout-png` (layout/render.py).
 
@@ -15,14 +15,15 @@ The 31 main units stand in one row at a 2 um pitch, with a dummy unit at each en
 
 ## Comparator
 
-The 4 pF on vref is four MIM units at the bottom of the cell, with the 750 um ramp resistor, drawn as 30 straight segments, and the 30 fF ramp capacitor above them. The matched rows follow: the input pair, the cross-coupled NMOS with the tail, and the cross-coupled PMOS. Above them come the reset PMOS and the output buffers, then the vout logic (level shifter loads, latch, rail detector and strobe delay) in a PMOS and an NMOS row, and the vin logic (clock input, level shifter pull-downs and start-up gate) in two rows at the top. Each PMOS row has its own n-well, so vin and vout PMOS never share one.
+The 4 pF on vref is four MIM units at the bottom of the cell, with the 750 um ramp resistor, drawn as 30 straight segments, and the 30 fF ramp capacitor above them. The matched rows follow: the input pair, the cross-coupled NMOS with the tail, and the cross-coupled PMOS. Above them come the reset PMOS and the output buffers, each row with the early reset's devices in a side group right of its symmetric part, then the vout logic (level shifter loads, latch, rail detector and strobe delay) in a PMOS and an NMOS row, and the vin logic (clock input, level shifter pull-downs and start-up gate) in two rows at the top. Each PMOS row has its own n-well, so vin and vout PMOS never share one.
 
 - The input pair is drawn as div1 and ref1 over ref2 and div2, one unit of each side in each row on opposite diagonals.
 - The cross-coupled pairs are mirrored about the StrongARM's axis, and every matched row ends in a shorted dummy.
 - The drain and output pairs have mirrored trunks and tracks. strobe and tail each have two mirrored trunks, so they couple alike into both sides.
-- The level shifter's outputs high and high_bar are never routed beside each other or beside a swinging net of the vout logic.
+- The level shifter's outputs high and high_bar are never routed beside each other or beside a swinging net of the vout logic, latch_div, latch_ref and the early reset's armed and armed_bar included. set_gate is kept off above and below.
+- A side group's terminals do not move a trunk, so the early reset left the strobe delay's trunks and tracks in the vout rows where they were.
 
-Every routed net carries a label in the top cell, so benches probe the extracted netlist by the schematic's names.
+Every routed net carries a label in the top cell, so benches probe the extracted netlist by the schematic's names. The cell is 84.6 um by 197.9 um, 16,736 um2 (tsk_comparator.area_um2 of `signoff run signoff/tsk_comparator.toml`). The early reset made it 3.6 um taller, from 16,431 um2, an area growth of 305 um2 or 1.9 %.
 
 ## Sign-off
 

@@ -15,11 +15,11 @@ benches/regulation.py finds the skip bursts from the rising edges of pclk that f
 
 ## Solver settings
 
-Both decks use gear, reltol 1e-4, vntol 10 uV, 2 fF on every node (cshunt), steps of at most 2 ns and the KLU solver. Everything else is ngspice's default. The runs below are scratch copies of the regulation deck on the schematic, at the corners named, with the settings changed as shown.
+Both decks use gear, reltol 3e-4, vntol 10 uV, 2 fF on every node (cshunt), steps of at most 2 ns and the KLU solver. Everything else is ngspice's default. The runs in the first table are scratch copies of the regulation deck on the schematic, at the corners named, with the settings changed as shown.
 
 | Settings | Result |
 |---|---|
-| the kept ones | 6 of 6 runs of 30 us ran (tt, slow_cold, fast_hot, 0.5 and 0.65 V, 0 and 4 uA), at 5 to 6 s of one thread a simulated microsecond with the machine shared by twelve runs |
+| reltol 1e-4, otherwise the kept ones | 6 of 6 runs of 30 us ran (tt, slow_cold, fast_hot, 0.5 and 0.65 V, 0 and 4 uA), at 5 to 6 s of one thread a simulated microsecond with the machine shared by twelve runs |
 | reltol 1e-3 | 3 s a microsecond alone, but 13 of 15 runs of 60 us stopped with a time step too small within 30 us, 1 of 4 runs of 14 us with the comparator's wire loads |
 | reltol 1e-3 and trtol 1 | 3 of 6 runs of 30 us stopped |
 | steps of 3, 5 or 10 ns, or none (reltol 1e-3) | stopped at a clock edge within 4 us |
@@ -27,6 +27,16 @@ Both decks use gear, reltol 1e-4, vntol 10 uV, 2 fF on every node (cshunt), step
 | trap | ran 16 us, but the mean from 6 to 16 us was 1.128 V against 1.219 V with gear |
 | Sparse in place of KLU | 25 % more time |
 | the earlier settings, trtol 1, abstol 100 pA and rshunt added | 8.2 s a microsecond alone, 1.219 V |
+
+The runs that moved reltol from 1e-4 to 3e-4 used the extracted comparator and divider:
+
+| Run | reltol 1e-4 | reltol 3e-4 |
+|---|---|---|
+| regulation deck cut to 25 us, tt, 0.5 V, 4 uA, alone on the machine | 183 s, 30,388 time points, 96,490 iterations | 126 s, 23,114 time points, 73,913 iterations |
+| all 15 regulation points (`signoff sim signoff/tayskip.toml regulation -j 3`) | clean-clone sign-off of commit 888f975 | 15 of 15 ran; against 1e-4 the mean moved by at most 2.6 mV, the ripple by at most 2.9 mV, the efficiency by at most 0.64 points and the oxide figure by at most 18 mV, every row still met |
+| three start-up points (slow_cold and fast_hot at 0.5 V, tt at 0.42 V) | as above, 1269 s for the run at 0.42 V with eight runs sharing the machine | 3 of 3 ran, with the same t_reg_us to 0.1 us and the same highest vout at 0.42 V (1.13 V); 911 s for the run at 0.42 V with three to six sharing it |
+
+The same 25 us deck with steps of at most 4 ns in place of 2 ns took 167 s at reltol 1e-4, which was not worth the longer steps.
 
 ngspice names the node vin when such a run stops. The stops come within 20 ns of a rising clock edge, as the level shifters flip, or as the strobe fires, where the solver had been taking 2 ns steps up to the event. The earlier settings had been added one by one for runs that stopped after ngspice's transient fallback had left the latches metastable (see below). With the operating point taken at zero supply, trtol 1, abstol 100 pA and rshunt are no longer needed, and with KLU a run takes a little more than half the time it did.
 
