@@ -142,13 +142,14 @@ it stood then.
      - The pump's deep n-well junctions were two capacitors, so no figure
        held their leakage or a forward bias.
      - a loss or latch-up path unseen
-     - The kit's isolbox stops every whole-circuit run with a time step too
-       small, also with finer steps, tighter tolerances or well contact
-       resistance (six attempts, listed in the whole-circuit notes). The
-       junctions stay capacitors, and the regulation bench prints the
-       largest forward bias of any p-well or of the substrate against its
-       deep n-well.
-     - own row well_forward_bias (at most 0.3 V); pending isolbox_model
+     - The kit's isolbox is back on each pump switch's deep n-well. It had
+       stopped every whole-circuit run with a time step too small, also
+       with finer steps, tighter tolerances or well contact resistance (six
+       attempts, listed in the whole-circuit notes). With the solver
+       settings that the profile kept and the present circuit it runs at
+       every corner, and the regulation bench prints the largest forward
+       bias of any p-well or of the substrate against its deep n-well.
+     - own row well_forward_bias (at most 0.3 V), every whole-circuit run
    * - L4
      - The divider bench showed 14 to 20 mV peak to peak of kickback on
        vdiv against 2 mV planned.

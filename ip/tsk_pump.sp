@@ -21,11 +21,8 @@ xwell_receive well send receive well sg13_lv_nmos w=0.5u l=0.3u
 xisolation_send isolation receive send isolation sg13_lv_pmos w=0.5u l=0.3u
 xisolation_receive isolation send receive isolation sg13_lv_pmos w=0.5u l=0.3u
 
-* The isolbox of this 12 um by 14 um deep n-well is carried by its junction
-* capacitances. With the kit's isolbox diodes in the pump, every whole-circuit
-* run stopped with a time step too small on them.
-xwell_isolation well isolation cparasitic c=110f    ; p-well to deep n-well, about 0.93 fF/um2
-xisolation_substrate isolation vss cparasitic c=15f    ; deep n-well to substrate
+* junctions of the 12 um by 14 um deep n-well
+xisolbox well isolation vss isolbox w=12u l=14u
 
 * wiring
 xwire_in gate_in vss cparasitic c=3f

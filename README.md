@@ -16,24 +16,26 @@ Every block is on transistors. The comparator and the divider are drawn in Magic
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 888f975 (`signoff run signoff/tayskip.toml`). The comparator and the divider are their extracted layouts, and the pump, clock generator and drivers their schematics. That run ended in SIGNOFF FAIL, because 3 of the 90 comparator offset samples ended their search with a bracket wider than 0.5 mV and gave no value. The offset bench now takes ten decisions in place of eight, and its figures below come from `signoff sim signoff/tayskip.toml comparator --samples 30` after that change. A whole `.ci/run` of the final commit was not completed. The limits are the specification's. The loop model is not built yet, so its three rows stand open in signoff/pending.
+The figures below come from `.ci/run` on a clean clone of commit 6792f01 (`signoff run signoff/tayskip.toml`), which ended in SIGNOFF OPEN with only the loop model's three rows open. The comparator and the divider are their extracted layouts, and the pump, clock generator and drivers their schematics. The limits are the specification's. The loop model is not built yet, so its three rows stand open in signoff/pending.
 
 | Row | Limit | tt | slow_cold | fast_hot | Conditions |
 |---|---|---|---|---|---|
-| mean_output, V | 1.155 to 1.245 | 1.201 to 1.221 | 1.202 to 1.226 | 1.196 to 1.216 | vin 0.5 and 0.65 V, load 0 and 4 uA |
-| ripple, mV | at most 120 | 55.8 to 105.3 | 59.0 to 115.7 | 60.2 to 100.5 | as above |
-| gate_oxide, V | at most 1.32 | 1.296 | 1.301 | 1.273 | as above, worst device |
-| well_forward_bias, V (own row) | at most 0.3 | -0.176 | -0.230 | -0.037 | as above; negative is reverse bias |
-| efficiency, % | at least 30 | 38.9 | 40.8 | 34.9 | vin 0.55 V, 4 uA |
-| efficiency_typical, % (stretch) | at least 42 | 38.9, missed | | | vin 0.55 V, 4 uA |
-| noload_power, uW | at most 6 | 2.22 and 2.94 | | | vin 0.5 and 0.65 V, no load |
-| startup_time, us | at most 200 | 33.3 | 74.9 | 31.7 | vin 0.5 V, 4 uA, from zero |
-| regulates_typical and regulates, V | 1.155 to 1.245 | 1.198 | 1.192 | 1.195 | as above |
-| free_running_start, us (stretch) | at most 200 | not reached in 205 us (highest vout 1.131 V), missed | | | vin 0.42 V, 4 uA |
-| comparator_offset, mV | sigma at most 4 | 1.98 | 1.80 | 2.18 | 30 mismatch samples, extracted |
+| mean_output, V | 1.155 to 1.245 | 1.195 to 1.227 | 1.197 to 1.232 | 1.190 to 1.221 | vin 0.5 and 0.65 V, load 0 and 4 uA |
+| ripple, mV | at most 120 | 65.7 to 103.8 | 76.7 to 108.6 | 55.0 to 99.0 | as above |
+| gate_oxide, V | at most 1.32 | 1.308 | 1.306 | 1.271 | as above, worst device |
+| well_forward_bias, V (own row) | at most 0.3 | -0.179 | -0.244 | -0.048 | as above; negative is reverse bias |
+| efficiency, % | at least 30 | 38.5 | 40.3 | 34.1 | vin 0.55 V, 4 uA |
+| efficiency_typical, % (stretch) | at least 42 | 38.5, missed | | | vin 0.55 V, 4 uA |
+| noload_power, uW | at most 6 | 2.37 and 3.16 | | | vin 0.5 and 0.65 V, no load |
+| startup_time, us | at most 200 | 32.7 | 48.3 | 31.6 | vin 0.5 V, 4 uA, from zero |
+| regulates_typical and regulates, V | 1.155 to 1.245 | 1.192 | 1.196 | 1.186 | as above |
+| free_running_start, us (stretch) | at most 200 | not reached in 205 us (highest vout 1.129 V), missed | | | vin 0.42 V, 4 uA |
+| comparator_offset, mV | sigma at most 4 | 2.04 | 1.92 | 2.51 | 30 mismatch samples, extracted |
 | divider_resistance, MOhm | at least 10 | 15.99 | 21.26 | 10.82 | extracted |
 
-The divider bench also prints the kickback left on vdiv at the next strobe (residual_mv): 3.89 mV at tt, 2.27 mV at slow_cold and 5.55 mV at fast_hot, against 0.5 mV wanted (pending divider_kickback). The drawn blocks' own configurations ended in SIGNOFF PASS in that run: signoff/tsk_divider.toml (DRC, LVS, divider_resistance, and the planted layout fault caught by LVS) and signoff/tsk_comparator.toml (DRC, LVS, decision_time of 2 to 3.5 ns against 100 ns).
+The thinnest margin is gate_oxide, 12 mV under the limit at tt with vin 0.65 V and no load. The worst device there is the comparator's strobe NAND PMOS on high_bar, gate to drain. The divider bench also prints the kickback left on vdiv at the next strobe (residual_mv): -0.07 mV at tt, 0.07 mV at slow_cold and -0.20 mV at fast_hot, within the 0.5 mV wanted. The comparator's strobe follows half of branch B's last packet at every corner (doc/crossings.md). At vin 0.42 V the pump delivers 4.67 uA into 1.155 V at tt (`signoff sim signoff/tayskip.toml pump --corner tt --at vdd=0.42`), short of the 4 uA load and the rail's own current of about 1.2 uA (the comparator's 1.12 uA in its bench at tt and the divider's 75 nA), so the free-running start stops at 1.13 V.
+
+The drawn blocks' own configurations ended in SIGNOFF PASS in that run: signoff/tsk_divider.toml (DRC, LVS, divider_resistance, and the planted layout fault caught by LVS) and signoff/tsk_comparator.toml (DRC, LVS, decision_time of 1.95 to 3.64 ns against 100 ns).
 
 ## Ports
 
@@ -84,16 +86,16 @@ make test       # the pytest suite: python3 -m pytest -q tests
 
 ## Run times
 
-From the clean-clone `.ci/run` of commit 888f975 on 8 cores, each run on one thread:
+From the clean-clone `.ci/run` of commit 6792f01 on 8 cores, each simulation on one thread:
 
 | Bench | Runs | Time |
 |---|---|---|
-| regulation | 15 whole-circuit runs of 60 us | 79 CPU-minutes, at most 6.7 minutes a run |
-| startup | 4 whole-circuit runs | 41 CPU-minutes, 21 minutes for the run at 0.42 V, which ran 205 us |
-| comparator | 90 mismatch samples of eight decisions | 29 CPU-minutes, now ten decisions, about a quarter more |
+| regulation | 15 whole-circuit runs of 60 us | 66 CPU-minutes, at most 5.2 minutes a run |
+| startup | 4 whole-circuit runs | 31 CPU-minutes, 17.5 minutes for the run at 0.42 V, which ran 205 us |
+| comparator | 90 mismatch samples of ten decisions | 44 CPU-minutes, at most 40 s a sample |
 | divider, faults, drawn blocks | 3 runs, two faults, DRC, LVS and extraction | a few minutes |
 
-The whole `.ci/run` took 32 minutes of wall time and about 155 CPU-minutes, measured from the run folders; the script's own CPU line printed zero in that run and now reads the shell's times from a file. The wall time was 2 minutes over the 30-minute aim, because the run at 0.42 V started late. The start-up bench is now listed first, so that run starts at once; this was not timed again. On 2 cores the same work takes about 80 minutes.
+The whole `.ci/run` took 27 minutes of wall time and 146 CPU-minutes (the shell's times of its children). The run at 0.42 V sets the wall time: sign-off starts it as the 19th of its simulations, 8.6 minutes in. On 2 cores the same work would take about 75 minutes, an estimate from the CPU total.
 
 ## Documents
 

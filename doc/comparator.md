@@ -125,7 +125,7 @@ Decision bench, `signoff run signoff/tsk_comparator.toml` with the 34-segment ra
 
 The limit on decision_ns is 100 ns. The decision takes 0.1 to 0.2 ns longer, because the buffered outputs now also drive the early reset. The latest strobe (slow_cold) comes about 92 ns before the next rising edge.
 
-The strobe samples the rail after branch B's packet from the falling edge has landed. The pump bench gives the time by which half of that packet has reached vout (packet_b_ns), 71 ns at fast_hot to 265 ns at slow_cold with the clock generator's 80 um delay resistor. With thirty segments the extracted strobe came 3 ns before it at ss_passives_fast, a crossing of slow transistors, which set the packet, and fast passives, which set the ramp. With 34 segments it follows by 40 ns there and by 91 ns or more at every other corner and crossing (doc/crossings.md, section Packet and strobe). More segments would run the strobe at slow_cold into the rising edge. The offset and regulation figures below were taken with thirty segments.
+The strobe samples the rail after branch B's packet from the falling edge has landed. The pump bench gives the time by which half of that packet has reached vout (packet_b_ns), 71 ns at fast_hot to 265 ns at slow_cold with the clock generator's 80 um delay resistor. With thirty segments the extracted strobe came 3 ns before it at ss_passives_fast, a crossing of slow transistors, which set the packet, and fast passives, which set the ramp. With 34 segments it follows by 40 ns there and by 91 ns or more at every other corner and crossing (doc/crossings.md, section Packet and strobe). More segments would run the strobe at slow_cold into the rising edge. The offset and regulation figures below were taken with thirty segments. With 34 segments the clean-clone sign-off run of commit 6792f01 gave offset sigmas of 2.04, 1.92 and 2.51 mV (tt, slow_cold, fast_hot), every one of the 90 samples with a value, and met every whole-circuit row (README, section Results).
 
 Offset bench (benches/comparator.sp), `signoff sim signoff/tayskip.toml comparator --samples 30 --corner tt,slow_cold,fast_hot -j 2`, extracted comparator and divider, 30 mismatch samples a corner:
 

@@ -209,6 +209,7 @@ No block stopped working or missed its row at a crossing. The clock generator's 
 
 ## Not run
 
+- The pump and clock generator benches with the kit's isolbox on the pump's deep n-wells. Their tables above come from the pump with the junctions as capacitors, before the isolbox returned.
 - The regulation bench at the other conditions and corners, and the start-up bench, after the resistor changed.
 - The clock generator bench with mismatch.
 - The comparator's mismatch run at the crossings, so its offset sigma there is not known.
