@@ -16,24 +16,24 @@ Every block is on transistors. The comparator and the divider are drawn in Magic
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 6792f01 (`signoff run signoff/tayskip.toml`), which ended in SIGNOFF OPEN with only the loop model's three rows open. The comparator and the divider are their extracted layouts, and the pump, clock generator and drivers their schematics. The limits are the specification's. The loop model is not built yet, so its three rows stand open in signoff/pending.
+The figures below come from `.ci/run` on a clean clone of commit ca0dcf7 (`signoff run signoff/tayskip.toml`), which ended in SIGNOFF OPEN with only the loop model's three rows open. The comparator and the divider are their extracted layouts, and the pump, clock generator and drivers their schematics, with the kit's isolbox on the pump's deep n-wells. The limits are the specification's. The loop model is not built yet, so its three rows stand open in signoff/pending.
 
 | Row | Limit | tt | slow_cold | fast_hot | Conditions |
 |---|---|---|---|---|---|
-| mean_output, V | 1.155 to 1.245 | 1.195 to 1.227 | 1.197 to 1.232 | 1.190 to 1.221 | vin 0.5 and 0.65 V, load 0 and 4 uA |
-| ripple, mV | at most 120 | 65.7 to 103.8 | 76.7 to 108.6 | 55.0 to 99.0 | as above |
-| gate_oxide, V | at most 1.32 | 1.308 | 1.306 | 1.271 | as above, worst device |
-| well_forward_bias, V (own row) | at most 0.3 | -0.179 | -0.244 | -0.048 | as above; negative is reverse bias |
-| efficiency, % | at least 30 | 38.5 | 40.3 | 34.1 | vin 0.55 V, 4 uA |
+| mean_output, V | 1.155 to 1.245 | 1.195 to 1.227 | 1.197 to 1.231 | 1.190 to 1.221 | vin 0.5 and 0.65 V, load 0 and 4 uA |
+| ripple, mV | at most 120 | 65.6 to 103.7 | 76.8 to 108.4 | 52.4 to 99.0 | as above |
+| gate_oxide, V | at most 1.32 | 1.308 | 1.307 | 1.275 | as above, worst device |
+| well_forward_bias, V (own row) | at most 0.3 | -0.176 | -0.240 | -0.053 | as above; negative is reverse bias |
+| efficiency, % | at least 30 | 38.5 | 40.2 | 34.1 | vin 0.55 V, 4 uA |
 | efficiency_typical, % (stretch) | at least 42 | 38.5, missed | | | vin 0.55 V, 4 uA |
 | noload_power, uW | at most 6 | 2.37 and 3.16 | | | vin 0.5 and 0.65 V, no load |
-| startup_time, us | at most 200 | 32.7 | 48.3 | 31.6 | vin 0.5 V, 4 uA, from zero |
-| regulates_typical and regulates, V | 1.155 to 1.245 | 1.192 | 1.196 | 1.186 | as above |
+| startup_time, us | at most 200 | 32.7 | 48.3 | 32.1 | vin 0.5 V, 4 uA, from zero |
+| regulates_typical and regulates, V | 1.155 to 1.245 | 1.195 | 1.195 | 1.186 | as above |
 | free_running_start, us (stretch) | at most 200 | not reached in 205 us (highest vout 1.129 V), missed | | | vin 0.42 V, 4 uA |
 | comparator_offset, mV | sigma at most 4 | 2.04 | 1.92 | 2.51 | 30 mismatch samples, extracted |
 | divider_resistance, MOhm | at least 10 | 15.99 | 21.26 | 10.82 | extracted |
 
-The thinnest margin is gate_oxide, 12 mV under the limit at tt with vin 0.65 V and no load. The worst device there is the comparator's strobe NAND PMOS on high_bar, gate to drain. The divider bench also prints the kickback left on vdiv at the next strobe (residual_mv): -0.07 mV at tt, 0.07 mV at slow_cold and -0.20 mV at fast_hot, within the 0.5 mV wanted. The comparator's strobe follows half of branch B's last packet at every corner (doc/crossings.md). At vin 0.42 V the pump delivers 4.67 uA into 1.155 V at tt (`signoff sim signoff/tayskip.toml pump --corner tt --at vdd=0.42`), short of the 4 uA load and the rail's own current of about 1.2 uA (the comparator's 1.12 uA in its bench at tt and the divider's 75 nA), so the free-running start stops at 1.13 V.
+The thinnest margin is gate_oxide, 12 mV under the limit at tt with vin 0.65 V and no load. The worst device there is the comparator's strobe NAND PMOS on high_bar, gate to drain. The divider bench also prints the kickback left on vdiv at the next strobe (residual_mv): -0.07 mV at tt, 0.07 mV at slow_cold and -0.20 mV at fast_hot, within the 0.5 mV wanted. The comparator's strobe follows half of branch B's last packet at every corner (doc/crossings.md). At vin 0.42 V the pump delivers 4.67 uA into 1.155 V at tt (`signoff sim signoff/tayskip.toml pump --corner tt --at vdd=0.42`, run with the deep n-wells as capacitors), short of the 4 uA load and the rail's own current of about 1.2 uA (the comparator's 1.12 uA in its bench at tt and the divider's 75 nA), so the free-running start stops at 1.13 V.
 
 The drawn blocks' own configurations ended in SIGNOFF PASS in that run: signoff/tsk_divider.toml (DRC, LVS, divider_resistance, and the planted layout fault caught by LVS) and signoff/tsk_comparator.toml (DRC, LVS, decision_time of 1.95 to 3.64 ns against 100 ns).
 
@@ -51,7 +51,7 @@ The drawn blocks' own configurations ended in SIGNOFF PASS in that run: signoff/
 
 | Block | File | Contents |
 |---|---|---|
-| tsk_pump | ip/tsk_pump.sp | two branches of three 16 pF stages, the switch pairs with their clamps, boost capacitors and well selectors, and the 200 pF output capacitor |
+| tsk_pump | ip/tsk_pump.sp | two branches of three 16 pF stages, the switch pairs with their clamps, boost capacitors, well selectors and the kit's isolbox on each deep n-well, and the 200 pF output capacitor |
 | tsk_clockgen | ip/tsk_clockgen.sp | non-overlapping four-phase clocks for branch A, and the same phases half a period later for branch B |
 | tsk_drivers | ip/tsk_drivers.sp | drivers of the stage capacitors and of the vin boost capacitors, level shifters and drivers of the vout boost capacitors |
 | tsk_comparator | ip/tsk_comparator.sp, layout/tsk_comparator.tcl | level shifter, strobe delay, StrongARM with 4 pF on vref, synchronising latch, rail detector and start-up gate; drawn, 16,736 um2 |
@@ -86,16 +86,16 @@ make test       # the pytest suite: python3 -m pytest -q tests
 
 ## Run times
 
-From the clean-clone `.ci/run` of commit 6792f01 on 8 cores, each simulation on one thread:
+From the clean-clone `.ci/run` of commit ca0dcf7 on 8 cores, each simulation on one thread:
 
 | Bench | Runs | Time |
 |---|---|---|
-| regulation | 15 whole-circuit runs of 60 us | 66 CPU-minutes, at most 5.2 minutes a run |
-| startup | 4 whole-circuit runs | 31 CPU-minutes, 17.5 minutes for the run at 0.42 V, which ran 205 us |
-| comparator | 90 mismatch samples of ten decisions | 44 CPU-minutes, at most 40 s a sample |
+| regulation | 15 whole-circuit runs of 60 us | 75 CPU-minutes, at most 6.3 minutes a run |
+| startup | 4 whole-circuit runs | 33 CPU-minutes, 17.7 minutes for the run at 0.42 V, which ran 205 us |
+| comparator | 90 mismatch samples of ten decisions | 43 CPU-minutes, at most 42 s a sample |
 | divider, faults, drawn blocks | 3 runs, two faults, DRC, LVS and extraction | a few minutes |
 
-The whole `.ci/run` took 27 minutes of wall time and 146 CPU-minutes (the shell's times of its children). The run at 0.42 V sets the wall time: sign-off starts it as the 19th of its simulations, 8.6 minutes in. On 2 cores the same work would take about 75 minutes, an estimate from the CPU total.
+The whole `.ci/run` took 28 minutes of wall time and 155 CPU-minutes (the shell's times of its children). The run at 0.42 V sets the wall time, because sign-off starts it as the 19th of its simulations, 9.3 minutes in. On 2 cores the same work would take about 80 minutes, an estimate from the CPU total. The run of commit 6792f01, with the deep n-wells as capacitors, took 27 minutes and 146 CPU-minutes.
 
 ## Documents
 

@@ -47,7 +47,7 @@ Where the time goes: with the earlier settings a clock period took about 1340 ti
 ## Design failures
 
 - Operating point with a powered rail. The pre-charge switch was closed at t = 0, so the operating point had vout at 1.18 V while vin was still dark. The comparator's latches and all the level shifters were then powered with both inputs low and had no defined state, and the pump's wells were held only by leakage. At slow_cold with no load the operating point failed gmin and source stepping, and ngspice fell back to a transient operating point that left the latches metastable. A run started that way pumped for seven periods and overshot to 1.267 V. The switch now opens the run and closes after 10 ns, and the load sink rises with the cell, so the operating point is taken with every supply and load at zero. It then converges at every corner (with ngspice's dynamic gmin stepping, never its transient fallback), and the latches decide in the transient as vout rises.
-- Kit isolbox diodes. The kit's isolbox on each pump switch's deep n-well first stopped the whole-circuit runs with a time step too small. ngspice named the p-well to deep n-well diode (dinner) of branch A's first switch, the one whose wells float whenever vin and node 1 are equal. The wells were then carried by their junction capacitances as cparasitic (110 fF p-well to deep n-well and 15 fF deep n-well to substrate for a 12 um by 14 um well), and the regulation bench printed the largest forward bias of these junctions (row well_forward_bias). The isolbox is now back in the pump. With the solver settings kept after the profile above (KLU, reltol 3e-4, no trtol, abstol or rshunt) and the circuit of commit 6792f01 (early reset, 80 um clock delay), scratch runs with the isolbox ran every case tried: 8 of 8 regulation runs at slow_cold and fast_hot (vin 0.5 and 0.65 V, 0 and 4 uA) and 2 of 2 start-up runs at 0.5 V (tt and slow_cold), all with gmin raised to 100 pS, and then the same 8 regulation runs and 2 start-up runs at 0.5 V (tt and fast_hot) at ngspice's default gmin, which is therefore kept. The whole sign-off run then simulates the isolbox at every point. The figures moved by at most a few millivolts against the capacitors. We did not find which of the changes since the attempts below removed the stops. The earlier attempts, each on the full 60 us regulation bench at the corners named, were:
+- Kit isolbox diodes. The kit's isolbox on each pump switch's deep n-well first stopped the whole-circuit runs with a time step too small. ngspice named the p-well to deep n-well diode (dinner) of branch A's first switch, the one whose wells float whenever vin and node 1 are equal. The wells were then carried by their junction capacitances as cparasitic (110 fF p-well to deep n-well and 15 fF deep n-well to substrate for a 12 um by 14 um well), and the regulation bench printed the largest forward bias of these junctions (row well_forward_bias). The isolbox is now back in the pump. With the solver settings kept after the profile above (KLU, reltol 3e-4, no trtol, abstol or rshunt) and the circuit of commit 6792f01 (early reset, 80 um clock delay), scratch runs with the isolbox ran every case tried: 8 of 8 regulation runs at slow_cold and fast_hot (vin 0.5 and 0.65 V, 0 and 4 uA) and 2 of 2 start-up runs at 0.5 V (tt and slow_cold), all with gmin raised to 100 pS, and then the same 8 regulation runs and 2 start-up runs at 0.5 V (tt and fast_hot) at ngspice's default gmin, which is therefore kept. The clean-clone sign-off of commit ca0dcf7 then ran all 19 whole-circuit points with the isolbox, and every row with a bench was met (README, section Results). The figures moved by at most a few millivolts against the capacitors. We did not find which of the changes since the attempts below removed the stops. The earlier attempts, each on the full 60 us regulation bench at the corners named, were:
   - isolbox w=12u l=14u with the kept settings and steps of at most 1.5 ns: 12 of 15 runs stopped, between 1.2 and 30.5 us, and the start-up run at tt at 36.5 us (the other three were ended unfinished);
   - steps of at most 1 ns: 3 of 4 runs stopped, between 14.6 and 21.5 us;
   - reltol 1e-4 with 2 ns steps: 1 of 2 stopped (slow_cold, 14.5 us);
