@@ -73,10 +73,10 @@ pump:
 
 # CROSSINGS
 # Each block's shortest bench once at every crossing corner of the
-# specification's ranges, from the schematics. Not part of CI. Each bench
-# runs two corners at a time, and a failed run does not stop the others. The
-# comparator also runs at the main corners, without mismatch, as a reference,
-# and so does the clock generator bench.
+# specification's ranges, with the drawn blocks extracted. Not part of CI.
+# Each bench runs two corners at a time, and a failed run does not stop the
+# others. The comparator, without mismatch, and the clock generator bench
+# also run at the main corners as a reference.
 CROSSINGS := crossings/tayskip_crossings.toml
 CROSSING_CORNERS := ss_hot,ff_hot_low,ff_cold,sf_cold,sf_hot,fs_cold,fs_hot,ss_passives_fast,ff_passives_slow
 

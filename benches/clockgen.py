@@ -1,5 +1,3 @@
-import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -146,29 +144,9 @@ FORMATS = {"gap_boost_ns": ".2f", "gap_main_ns": ".2f",
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="clockgen")
-    parser.add_argument("waveforms", nargs="?", help="wrdata file (default: clockgen.txt in $SIGNOFF_DIR)")
-    parser.add_argument("--start", type=float, default=4.5e-6, help="start of the judged period, in seconds")
-    parser.add_argument("--stop", type=float, default=5.5e-6, help="end of the judged period, in seconds")
-    arguments = parser.parse_args(argv)
-
-    path = arguments.waveforms
-    if path is None:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            print("clockgen: no file given and SIGNOFF_DIR is not set", file=sys.stderr)
-            return 2
-        path = Path(folder) / "clockgen.txt"
-
-    try:
-        result = figures(read_waveforms(path), arguments.start, arguments.stop)
-    except FigureError as error:
-        print(f"clockgen: {error}", file=sys.stderr)
-        return 1
-
-    for name, form in FORMATS.items():
-        print(f"{name} = {result[name]:{form}}")
-    return 0
+    return regulation.run(argv, "clockgen", figures, FORMATS, COLUMNS,
+                          {"start": (4.5e-6, "start of the judged period"),
+                           "stop": (5.5e-6, "end of the judged period")})
 
 
 if __name__ == "__main__":

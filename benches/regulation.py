@@ -120,12 +120,16 @@ def after(waves, start):
     return {name: values[keep] for name, values in waves.items()}
 
 
-def run(argv, bench, compute, formats):
+def run(argv, bench, compute, formats, columns=COLUMNS, options=None):
     """Reads the bench's wrdata file, named or in $SIGNOFF_DIR, and prints
-    its figures as 'name = value'."""
+    its figures as 'name = value'. Each of options, a name with its default
+    and help, becomes a --name argument in seconds, passed on to compute."""
+    options = options or {}
     parser = argparse.ArgumentParser(prog=bench)
     parser.add_argument("waveforms", nargs="?", help=f"wrdata file (default: {bench}.txt in $SIGNOFF_DIR)")
     parser.add_argument("--after", type=float, default=None, help="ignore data before this time, in seconds")
+    for name, (default, text) in options.items():
+        parser.add_argument(f"--{name}", type=float, default=default, help=f"{text}, in seconds")
     arguments = parser.parse_args(argv)
 
     path = arguments.waveforms
@@ -137,10 +141,10 @@ def run(argv, bench, compute, formats):
         path = Path(folder) / f"{bench}.txt"
 
     try:
-        waves = read_waveforms(path)
+        waves = read_waveforms(path, columns)
         if arguments.after is not None:
             waves = after(waves, arguments.after)
-        result = compute(waves)
+        result = compute(waves, **{name: getattr(arguments, name) for name in options})
     except FigureError as error:
         print(f"{bench}: {error}", file=sys.stderr)
         return 1
