@@ -96,3 +96,42 @@ crossings:
 
 clean:
 	rm -rf build
+
+# DATASHEET
+# The curves, the twin comparison and their pictures. Not part of CI.
+# datasheet-plots needs a Python with matplotlib (doc/requirements.txt).
+.PHONY: curves twins datasheet-plots
+
+SIGNOFF_RUN ?= build/signoff/tayskip
+SIGNOFF_NAME ?= sign-off run in $(SIGNOFF_RUN)
+CURVES_NAME ?= make curves
+PLOT_PYTHON ?= python3
+PLOT_OPTIONS ?=
+TWIN_PATCH := benches/variants/input_twins_alone.patch
+
+curves: netlist
+	signoff sim signoff/tayskip.toml regulation --corner tt \
+	  --at vdd=0.5,0.55,0.65 --at iload=0,1u,2u,3u,4u -j 3 --out build/curves
+
+# The variant runs in a copy of the project with the output twins held off.
+# The layouts are built in the copy too, since the whole-circuit benches
+# simulate the extracted comparator and divider. The variant misses rows of
+# the specification, so signoff's status is ignored for its whole-circuit
+# runs; doc/plots.py fails on any figure that they did not print. The
+# unpatched project needs only the pump bench here, because sign-off runs the
+# regulation and start-up benches at this point.
+twins: netlist
+	rm -rf build/twins
+	mkdir -p build/twins
+	rsync -a --exclude=/build --exclude=/.git ./ build/twins/
+	cd build/twins && patch -p1 --forward --no-backup-if-mismatch < $(CURDIR)/$(TWIN_PATCH)
+	$(MAKE) -C build/twins netlist layout
+	cd build/twins && signoff sim signoff/tayskip.toml pump --corner tt --at vdd=0.5 \
+	  --out build/runs/pump
+	-cd build/twins && signoff sim signoff/tayskip.toml regulation startup --corner tt \
+	  --at vdd=0.5 --at iload=4u -j 2 --out build/runs/whole
+	signoff sim signoff/tayskip.toml pump --corner tt --at vdd=0.5 --out build/runs/twins_pump
+
+datasheet-plots:
+	$(PLOT_PYTHON) doc/plots.py $(SIGNOFF_RUN) --run-name "$(SIGNOFF_NAME)" \
+	  --curves build/curves --curves-name "$(CURVES_NAME)" --twins-variant build/twins/build/runs --twins-pump build/runs/twins_pump --out doc $(PLOT_OPTIONS)

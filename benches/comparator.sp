@@ -159,6 +159,7 @@ end
 let offset_mv = (x_above + x_below) / 2 * 1e3
 let resolution_mv = (x_above - x_below) * 1e3
 echo "offset_mv = $&offset_mv"
+echo "divider_ratio = $&ratio"
 echo "resolution_mv = $&resolution_mv"
 echo "latch_misses = $&misses"
 if abs(resolution_mv) gt 0.5

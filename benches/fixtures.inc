@@ -11,8 +11,8 @@ ccell vin vss 470p
 
 * CLOCK SOURCE
 * 1 MHz, 50 %, vin swing, 10 ns edges behind 1 kOhm; the first rising edge is at 0.5 us.
-.subckt clock_source clk vss
-vclock open vss pulse(0 {vdd} 0.5u 10n 10n 490n 1u)
+.subckt clock_source clk vss start=0.5u
+vclock open vss pulse(0 {vdd} {start} 10n 10n 490n 1u)
 rclock open clk 1k
 .ends clock_source
 
@@ -30,14 +30,15 @@ iload vout vss pwl(0 0 1u {iload})
 .ends load_sink
 
 * OUTPUT PRE-CHARGE
-* Brings vout to the level given through 1 kOhm from 10 ns to 2 us and then
-* lets go. The switch is open at the operating point, so that is taken with
-* every supply at zero. Closed there, it powered the comparator and the
-* level shifters while vin was dark, their latches had no defined state,
-* and at slow_cold the operating point failed gmin and source stepping.
-.subckt output_precharge vout vss level=1.18
+* Brings vout to the level given through 1 kOhm from 10 ns to hold, 2 us
+* unless given, and then lets go. The switch is open at the operating point,
+* so that is taken with every supply at zero. Closed there, it powered the
+* comparator and the level shifters while vin was dark, their latches had no
+* defined state, and at slow_cold the operating point failed gmin and source
+* stepping.
+.subckt output_precharge vout vss level=1.18 hold=2u
 vprecharge open vss {level}
 sprecharge open vout release vss precharge_switch
-vrelease release vss pwl(0 0 10n 1 2u 1 2.01u 0)
+vrelease release vss pwl(0 0 10n 1 {hold} 1 {hold + 1e-8} 0)
 .model precharge_switch sw vt=0.5 vh=0.1 ron=1k roff=1e13
 .ends output_precharge

@@ -79,8 +79,12 @@ or test that covers it in this design.
      - A model sample that repeats the pump settling takes 40 s, and the CI
        total reaches 240 CPU minutes.
      - breaks CI time on two cores
-     - Model samples simulate the blocks alone. Each bench sets minutes, and
-       the measured times are kept in the README.
+     - A model sample simulates only the comparator and divider under its
+       own mismatch, and shares that run with the comparator bench's sample.
+       The pump, rail and noise runs are made once a corner. The model's
+       planted fault targets a nominal row, model_mean_high, so its run
+       repeats no samples. Each bench sets minutes, and the measured times
+       are kept in the README.
      - CI wall time, recorded per bench
    * - C1
      - An off switch whose gate is clamped to its receiving node conducts
@@ -98,10 +102,10 @@ or test that covers it in this design.
        comparator offset (3 sigma at 4 mV) the divider raises the rail by about
        24 mV, and the peak passes 1.32 V while every row passes.
      - can break gate oxide on parts at 3 sigma
-     - The loop model must also print the highest rail peak at plus 3 sigma of
-       offset and divider mismatch, held to 1.32 V in a row of our own. The
-       model is not built yet.
-     - pending item model_rail_peak
+     - The loop model prints the highest rail peak over vin and load in each
+       mismatch sample, and an own row holds its mean plus 3 sigma to
+       1.32 V.
+     - own row model_rail_peak (model bench, 30 samples at each main corner)
 
 Review of the first whole circuit
 ---------------------------------
@@ -173,3 +177,32 @@ it stood then.
        runs stopped within 30 us. The sign-off configurations run side by
        side in CI.
      - CI time recorded in the README
+
+Review of the loop model's agreement
+------------------------------------
+
+The first comparison of the loop model with a whole-circuit run found a case
+in the regulation bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 12 30 18
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - M1
+     - The regulation bench lifted vout within a few hundred nanoseconds
+       while the comparator was unpowered, whose input pair then loaded the
+       divider's tap. The tap came up about 5 % low and settled with its
+       16 us time constant through the whole 60 us run, so the threshold
+       fell by about 30 mV across the window. At tt, 0.55 V and 4 uA the
+       mean read 1.203 V and the ripple 76 mV, against 1.183 V and 43 mV
+       from a settled tap.
+     - mean_output and ripple read from a start-up transient
+     - vout is held at 1.19 V for 70 us with the clock at rest before the
+       first edge, and the figures are read from 80 us.
+     - regulation bench; row model_agreement
+
