@@ -202,7 +202,16 @@ in the regulation bench.
        mean read 1.203 V and the ripple 76 mV, against 1.183 V and 43 mV
        from a settled tap.
      - mean_output and ripple read from a start-up transient
-     - vout is held at 1.19 V for 70 us with the clock at rest before the
-       first edge, and the figures are read from 80 us.
+     - vout is held at 1.19 V for 50 us with the clock at rest before the
+       first edge, and the figures are read from 60 us.
      - regulation bench; row model_agreement
+   * - M2
+     - After the clock rested 70 us, its first falling edge put 1.326 V on
+       the gate to source of branch B's second input clamp at slow_cold and
+       vin 0.65 V, from a rested boost capacitor. In regulation the worst
+       was 1.272 V.
+     - a restart of clk at a high cell voltage stresses one clamp
+     - None yet. The clock is specified to run, and gate_oxide is read from
+       9.5 us after the first edge.
+     - whole-circuit notes, design failures
 

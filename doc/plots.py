@@ -318,13 +318,28 @@ def plot_efficiency(plt, data, netlist, gaps, run_name, path):
                               + gap_words(gaps))
 
 
-def plot_output(plt, data, netlist, gaps, run_name, path):
+def model_curves(run):
+    """The loop model's mean and ripple over vin and load, from its nominal run at tt."""
+    folder = Path(run) / "spec" / "model" / "tt"
+    names = [f"{kind}_{round(100 * vdd)}_{round(1e6 * iload)}ua"
+             for vdd in CURVE_VIN for iload in CURVE_LOADS for kind in ("mean_v", "ripple_mv")]
+    figures = printed_figures(folder / "command.log", names)
+    return {vdd: {"vout_mean_v": [figures[f"mean_v_{round(100 * vdd)}_{round(1e6 * iload)}ua"]
+                                  for iload in CURVE_LOADS],
+                  "ripple_mv": [figures[f"ripple_mv_{round(100 * vdd)}_{round(1e6 * iload)}ua"]
+                                for iload in CURVE_LOADS]}
+            for vdd in CURVE_VIN}
+
+
+def plot_output(plt, data, model, netlist, gaps, run_name, model_name, path):
     mean_row, ripple_row = limit("mean_output"), limit("ripple")
     figure, (left, right) = plt.subplots(1, 2, figsize=SIZE)
     loads = 1e6 * np.array(CURVE_LOADS)
     for vdd in CURVE_VIN:
-        left.plot(loads, data[vdd]["vout_mean_v"], marker="o", label=f"vin {vdd:g} V")
+        line, = left.plot(loads, data[vdd]["vout_mean_v"], marker="o", label=f"vin {vdd:g} V")
         right.plot(loads, data[vdd]["ripple_mv"], marker="o", label=f"vin {vdd:g} V")
+        left.plot(loads, model[vdd]["vout_mean_v"], linestyle=":", color=line.get_color())
+        right.plot(loads, model[vdd]["ripple_mv"], linestyle=":", color=line.get_color())
     for level in (mean_row["min"], mean_row["max"]):
         left.axhline(level, color="black", linestyle="--", linewidth=0.8)
     right.axhline(ripple_row["max"], color="black", linestyle="--", linewidth=0.8)
@@ -337,7 +352,8 @@ def plot_output(plt, data, netlist, gaps, run_name, path):
         axes.set_ylabel(unit)
     right.legend(loc="lower right")
     finish(plt, figure, path, f"Netlist: {netlist}. Run: {run_name}, regulation bench at tt, "
-                              "figures vout_mean_v and ripple_mv over whole skip bursts from 10 us."
+                              "figures vout_mean_v and ripple_mv over whole skip bursts from 60 us. "
+                              f"Dotted: loop model, nominal run at tt of {model_name}."
                               + gap_words(gaps))
 
 
@@ -366,7 +382,7 @@ def plot_regulation(plt, run, run_name, path):
     folder = point_folder(Path(run) / "spec" / "regulation", "tt", 0.55, 4e-6)
     waves = waveforms(folder / "regulation.txt")
     figures = printed_figures(folder / "post.log", ["vout_mean_v", "ripple_mv"])
-    start, stop = shown_bursts(waves["time"], waves["v(xdut.pclk)"], after=90e-6)
+    start, stop = shown_bursts(waves["time"], waves["v(xdut.pclk)"], after=70e-6)
     start, stop = start - 0.5e-6, stop + 0.5e-6
     keep = (waves["time"] >= start) & (waves["time"] <= stop)
     time = 1e6 * waves["time"][keep]
@@ -430,7 +446,8 @@ def main(argv=None):
         plt = pyplot()
         out.mkdir(parents=True, exist_ok=True)
         plot_efficiency(plt, data, curve_netlist, gaps, arguments.curves_name, out / "curve_efficiency.png")
-        plot_output(plt, data, curve_netlist, gaps, arguments.curves_name, out / "curve_output.png")
+        plot_output(plt, data, model_curves(arguments.run), curve_netlist, gaps, arguments.curves_name,
+                    run_name, out / "curve_output.png")
         plot_startup(plt, arguments.run, run_name, out / "curve_startup.png")
         plot_regulation(plt, arguments.run, run_name, out / "curve_regulation.png")
         plot_offsets(plt, arguments.run, run_name, out / "curve_offset.png")

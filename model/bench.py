@@ -1,5 +1,6 @@
 import argparse
 import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -17,7 +18,8 @@ VIN_GRID = (0.5, 0.55, 0.6, 0.65)
 LOAD_GRID = (0.0, 1e-6, 2e-6, 3e-6, 4e-6)
 STEP_HOLD = 2e-3  # each level of the long load steps
 WHOLE_CELLS = ("tsk_pump", "tsk_clockgen", "tsk_drivers", "tsk_comparator", "tsk_divider")
-WHOLE_WINDOW_START = 80e-6  # as in the regulation bench
+WINDOW_START = 60e-6  # 9.5 us after the first clock edge of the settled start
+WINDOW_STOP = 90e-6
 NOISE_LOW = 1e3
 
 
@@ -50,14 +52,35 @@ def noise_figures(sources):
 
 
 # WHOLE CIRCUIT
+# The regulation bench and the model's agreement run the same deck, so the
+# model's point at the corner's vin and 4 uA is simulated once.
 
-def transistor_mean(sources):
-    _, folder = blocks.block_run(sources, "whole", sources.header, WHOLE_CELLS,
+def whole_circuit(sources):
+    _, folder = blocks.block_run(sources, "regulation", sources.header, WHOLE_CELLS,
                                  blocks.BENCHES / "regulation.sp",
                                  [blocks.FIXTURES, blocks.SOLVER,
                                   spice.ROOT / "build" / "ip" / "tayskip.spice"])
-    waves = regulation.read_waveforms(folder / "regulation.txt")
-    return regulation.figures(regulation.after(waves, WHOLE_WINDOW_START))
+    return folder
+
+
+def transistor_mean(sources):
+    waves = regulation.read_waveforms(whole_circuit(sources) / "regulation.txt")
+    return regulation.figures(regulation.after(waves, WINDOW_START))
+
+
+def run_regulation():
+    sources = blocks.Sources.from_environment()
+    folder = whole_circuit(sources)
+    log = (folder / "run.log").read_text()
+    print(f"start_peak_v = {spice.figures(log, ('start_peak_v',), 'regulation')['start_peak_v']:.6g}")
+    if regulation.main(["--after", f"{WINDOW_START:g}", str(folder / "regulation.txt")]) != 0:
+        raise spice.SimulationError("the regulation figures could not be read")
+    oxide = subprocess.run([sys.executable, str(spice.ROOT / "benches" / "oxide.py"),
+                            "--start", f"{WINDOW_START:g}", "--stop", f"{WINDOW_STOP:g}", "--junctions"],
+                           env=dict(os.environ, SIGNOFF_DIR=str(folder)), capture_output=True, text=True)
+    print(oxide.stdout, end="")
+    if oxide.returncode != 0:
+        raise spice.SimulationError(f"oxide: {oxide.stderr.strip()}")
 
 
 # MODEL
@@ -149,11 +172,13 @@ def run_comparator():
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=("model", "comparator"))
+    parser.add_argument("bench", choices=("model", "comparator", "regulation"))
     arguments = parser.parse_args(argv)
     try:
         if arguments.bench == "comparator":
             run_comparator()
+        elif arguments.bench == "regulation":
+            run_regulation()
         else:
             seed = os.environ.get("SIGNOFF_SEED")
             run_model(int(seed) if seed else 0)

@@ -61,7 +61,7 @@ def block_run(sources, name, header, cell_names, bench, includes=()):
         (folder / "header.spice").write_text(header)
         (folder / "cells.spice").write_text(cells)
         text = spice.deck(f"Tayskip {name}", folder / "header.spice", folder / "cells.spice", body)
-        return spice.run(text, folder, name)
+        return spice.run(text, folder, "run")
 
     return spice.shared(sources.shared, name, texts, compute)
 

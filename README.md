@@ -72,13 +72,16 @@ make test       # the pytest suite: python3 -m pytest -q tests
 - `make pump` runs the pump bench at the three corners.
 - `make crossings` runs the comparator, divider and pump benches at the crossing corners of crossings/tayskip_crossings.toml (doc/crossings.md).
 - `make layout-png` makes the layout pictures in doc/.
+- `make curves` runs the regulation bench at tt over vin 0.5, 0.55 and 0.65 V and loads 0 to 4 uA in steps of 1 uA, for the datasheet's curves.
+- `make twins` runs the pump, regulation and start-up benches at tt and 0.5 V on a copy of the project with the output twins held off (benches/variants/input_twins_alone.patch), and the pump bench on the project.
+- `make datasheet-plots` makes the datasheet's pictures in doc/ with doc/plots.py from a sign-off run and the two targets above. It needs matplotlib (doc/requirements.txt).
 
 ## Tools
 
 - ngspice with the OSDI models of the IHP SG13G2 kit, found under $PDK_ROOT.
 - xschem, for the top-level netlist.
 - Magic, with the kit's device generators, for the layouts, and netgen and KLayout with the kit's decks, which signoff runs for DRC and LVS. The layout scripts need a Python with the klayout module ($PYTHON_EXE).
-- Python 3 with numpy and pytest, which .ci/run installs with pip into build/venv.
+- Python 3 with numpy and pytest, which .ci/run installs with pip into build/venv. doc/plots.py also needs matplotlib, which CI does not use.
 - make, git and rsync, which .ci/run installs with apt when they are missing.
 - signoff, the project's sign-off tool. `signoff run signoff/tayskip.toml` judges every row of the specification, and signoff/tsk_comparator.toml and signoff/tsk_divider.toml judge the drawn blocks. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the pending list in signoff/pending, which CI prints.
 
@@ -99,6 +102,9 @@ The whole `.ci/run` took 28 minutes of wall time and 155 CPU-minutes (the shell'
 
 ## Documents
 
+- doc/datasheet.md: the datasheet, with its curves and the porting note.
+- doc/model.md: the loop model and its sign-off bench.
+- doc/noise.md: the comparator's input noise, an estimate from .noise.
 - doc/sizing.md: the stage sizing and its model.
 - doc/comparator.md and doc/divider.md: the two blocks that set the threshold.
 - doc/whole_circuit.md: the whole-circuit benches, their solver settings and the design failures met on the way.

@@ -50,7 +50,7 @@ The nominal run holds no load for 2 ms, 4 uA for 2 ms and no load again for 2 ms
 
 ## Agreement
 
-The nominal run at 4 uA also runs the regulation bench (benches/regulation.sp) at the corner's vin under its own header, with the same netlists: the comparator and divider extracted, the pump, clock generator and drivers as schematics. benches/regulation.py reads its mean over whole skip bursts from 80 us. agreement_mv is the magnitude of the difference, and model_minus_transistors_mv keeps its sign.
+The nominal run at 4 uA also needs the regulation bench (benches/regulation.sp) at the corner's vin under its own header, with the same netlists: the comparator and divider extracted, the pump, clock generator and drivers as schematics. The regulation bench runs that point too, and the two share one simulation. benches/regulation.py reads its mean over whole skip bursts from 60 us. agreement_mv is the magnitude of the difference, and model_minus_transistors_mv keeps its sign.
 
 ## Results
 
