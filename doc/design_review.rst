@@ -202,8 +202,9 @@ in the regulation bench.
        mean read 1.203 V and the ripple 76 mV, against 1.183 V and 43 mV
        from a settled tap.
      - mean_output and ripple read from a start-up transient
-     - vout is held at 1.19 V for 50 us with the clock at rest before the
-       first edge, and the figures are read from 60 us.
+     - vout is held at 1.19 V for 40 us with the clock at rest before the
+       first edge, and the figures are read from 50 us. A few millivolts of
+       the tap's error remain at 50 us.
      - regulation bench; row model_agreement
    * - M2
      - After the clock rested 70 us, its first falling edge put 1.326 V on

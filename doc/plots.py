@@ -352,7 +352,7 @@ def plot_output(plt, data, model, netlist, gaps, run_name, model_name, path):
         axes.set_ylabel(unit)
     right.legend(loc="lower right")
     finish(plt, figure, path, f"Netlist: {netlist}. Run: {run_name}, regulation bench at tt, "
-                              "figures vout_mean_v and ripple_mv over whole skip bursts from 60 us. "
+                              "figures vout_mean_v and ripple_mv over whole skip bursts from 50 us. "
                               f"Dotted: loop model, nominal run at tt of {model_name}."
                               + gap_words(gaps))
 
@@ -382,7 +382,7 @@ def plot_regulation(plt, run, run_name, path):
     folder = point_folder(Path(run) / "spec" / "regulation", "tt", 0.55, 4e-6)
     waves = waveforms(folder / "regulation.txt")
     figures = printed_figures(folder / "post.log", ["vout_mean_v", "ripple_mv"])
-    start, stop = shown_bursts(waves["time"], waves["v(xdut.pclk)"], after=70e-6)
+    start, stop = shown_bursts(waves["time"], waves["v(xdut.pclk)"], after=60e-6)
     start, stop = start - 0.5e-6, stop + 0.5e-6
     keep = (waves["time"] >= start) & (waves["time"] <= stop)
     time = 1e6 * waves["time"][keep]

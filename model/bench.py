@@ -18,8 +18,8 @@ VIN_GRID = (0.5, 0.55, 0.6, 0.65)
 LOAD_GRID = (0.0, 1e-6, 2e-6, 3e-6, 4e-6)
 STEP_HOLD = 2e-3  # each level of the long load steps
 WHOLE_CELLS = ("tsk_pump", "tsk_clockgen", "tsk_drivers", "tsk_comparator", "tsk_divider")
-WINDOW_START = 60e-6  # 9.5 us after the first clock edge of the settled start
-WINDOW_STOP = 90e-6
+WINDOW_START = 50e-6  # 9.5 us after the first clock edge of the settled start
+WINDOW_STOP = 80e-6
 NOISE_LOW = 1e3
 
 
@@ -171,6 +171,9 @@ def run_comparator():
 
 
 def main(argv=None):
+    # Sign-off's start-up runs, decks of normal priority, then keep their
+    # cores while these commands share the rest.
+    os.nice(5)
     parser = argparse.ArgumentParser()
     parser.add_argument("bench", choices=("model", "comparator", "regulation"))
     arguments = parser.parse_args(argv)

@@ -11,7 +11,8 @@ SOLVER = BENCHES / "solver.inc"
 PUMP_BLOCK = BENCHES / "pump_block.inc"
 
 COMPARATOR_CELLS = ("tsk_comparator", "tsk_divider")
-PUMP_CELLS = ("tsk_pump", "tsk_clockgen", "tsk_drivers", "tsk_divider")
+PUMP_CELLS = ("tsk_pump", "tsk_clockgen", "tsk_drivers")
+RAIL_CELLS = PUMP_CELLS + ("tsk_divider",)
 COMPARATOR_FIGURES = ("offset_mv", "divider_ratio", "t_strobe_ns", "t_decide_ns", "i_vout_na")
 PUMP_FIGURES = ("vout_low_v", "vout_high_v", "iout_low_ua", "iout_high_ua")
 RAIL_FIGURES = ("c_rail_pf", "i_rest_low_na", "i_rest_high_na")
@@ -32,9 +33,7 @@ class Sources:
         header = Path(spice.environment("SIGNOFF_HEADER")).read_text()
         cells = Path(spice.environment("SIGNOFF_NETLIST")).read_text()
 
-        # The bench folders of one sign-off run share a parent
-        return cls(header, cells, run_folder.parent.parent / "shared",
-                   bool(os.environ.get("SIGNOFF_SEED")))
+        return cls(header, cells, shared_folder(run_folder), bool(os.environ.get("SIGNOFF_SEED")))
 
     @property
     def own(self):
@@ -47,6 +46,20 @@ class Sources:
         for name, value in parameters.items():
             header = spice.with_parameter(header, name, value)
         return header
+
+
+def shared_folder(run_folder):
+    """Where the runs of one sign-off keep what they share.
+
+    In build/signoff/NAME every bench's runs and every planted fault's runs
+    share it, so a fault's run finds the runs that its patch does not change.
+    Elsewhere, as under signoff sim --out, the runs of one call share it.
+    """
+    run_folder = Path(run_folder).resolve()
+    for folder in run_folder.parents:
+        if folder.parent.name == "signoff" and folder.parent.parent.name == "build":
+            return folder / "shared"
+    return run_folder.parent.parent / "shared"
 
 
 def block_run(sources, name, header, cell_names, bench, includes=()):
@@ -97,7 +110,7 @@ def pump(sources, vin):
 
 
 def rail(sources):
-    log, _ = block_run(sources, "rail", sources.nominal(), PUMP_CELLS, BENCHES / "model_rail.sp",
+    log, _ = block_run(sources, "rail", sources.nominal(), RAIL_CELLS, BENCHES / "model_rail.sp",
                     [FIXTURES, SOLVER, PUMP_BLOCK])
     values = spice.figures(log, RAIL_FIGURES, "rail")
     rest = 0.5 * (values["i_rest_low_na"] + values["i_rest_high_na"]) * 1e-9

@@ -202,3 +202,15 @@ def test_shared_runs_compute_once(tmp_path):
     assert first == second
     assert other[1] != first[1]
     assert len(calls) == 2
+
+
+def test_shared_folder_spans_a_whole_sign_off_run(tmp_path):
+    import blocks
+
+    root = tmp_path / "build" / "signoff" / "tayskip"
+    bench = root / "spec" / "model" / "tt_sample_3"
+    fault = root / "faults" / "divider_bottom_units_short" / "run" / "spec" / "model" / "tt"
+    assert blocks.shared_folder(bench) == (root / "shared").resolve()
+    assert blocks.shared_folder(fault) == (root / "shared").resolve()
+    elsewhere = tmp_path / "build" / "runs" / "look" / "spec" / "model" / "tt"
+    assert blocks.shared_folder(elsewhere) == (tmp_path / "build" / "runs" / "look" / "spec" / "shared").resolve()

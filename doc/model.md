@@ -22,7 +22,7 @@ with n a draw of its input noise. An 'above' skips the next period. Each period 
 
 Between the measured input voltages the pump's currents are interpolated linearly. The pump line through the two held levels gives the current at any vout. The reference is the port's 0.6 V.
 
-A mismatch sample changes only the comparator and the divider, so a sample simulates only benches/comparator.sp under its own header. The pump, rail and noise runs of a corner are made once, under the corner's header without mismatch, and shared by every run of the corner. The comparator bench runs the same deck through `python3 model/bench.py comparator`, so each sample's comparator is simulated once for both benches. Runs are shared through model/spice.py: a run's key is the full text that it simulates (header, cells, bench and included files), its log is kept under build/signoff/NAME/spec/shared, and a lock makes concurrent runs wait for the first one.
+A mismatch sample changes only the comparator and the divider, so a sample simulates only benches/comparator.sp under its own header. The pump, rail and noise runs of a corner are made once, under the corner's header without mismatch, and shared by every run of the corner. The comparator bench runs the same deck through `python3 model/bench.py comparator`, so each sample's comparator is simulated once for both benches. Runs are shared through model/spice.py: a run's key is the full text that it simulates (header, cells, bench and included files), its log is kept under build/signoff/NAME/shared, where the planted faults' runs find it too, and a lock makes concurrent runs wait for the first one.
 
 ## Figures
 
@@ -50,7 +50,7 @@ The nominal run holds no load for 2 ms, 4 uA for 2 ms and no load again for 2 ms
 
 ## Agreement
 
-The nominal run at 4 uA also needs the regulation bench (benches/regulation.sp) at the corner's vin under its own header, with the same netlists: the comparator and divider extracted, the pump, clock generator and drivers as schematics. The regulation bench runs that point too, and the two share one simulation. benches/regulation.py reads its mean over whole skip bursts from 60 us. agreement_mv is the magnitude of the difference, and model_minus_transistors_mv keeps its sign.
+The nominal run at 4 uA also needs the regulation bench (benches/regulation.sp) at the corner's vin under its own header, with the same netlists: the comparator and divider extracted, the pump, clock generator and drivers as schematics. The regulation bench runs that point too, and the two share one simulation. benches/regulation.py reads its mean over whole skip bursts from 50 us. agreement_mv is the magnitude of the difference, and model_minus_transistors_mv keeps its sign.
 
 ## Results
 

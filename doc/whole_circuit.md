@@ -6,7 +6,7 @@ The whole-circuit benches run the netlisted top level, tayskip, with every block
 
 | Bench | Start | Length | Figures |
 |---|---|---|---|
-| regulation | operating point with every supply and the load at zero, vout held at 1.19 V through 1 kOhm from 10 ns to 50 us with the clock at rest, first rising clock edge at 50.5 us | 90 us, saved from 50 us on a 5 ns grid | vout_mean_v, ripple_mv, pin_uw and efficiency_pct over whole skip bursts from 60 us, start_peak_v (highest vout from 50 to 60 us), oxide_v and well_forward_v from 60 us |
+| regulation | operating point with every supply and the load at zero, vout held at 1.19 V through 1 kOhm from 10 ns to 40 us with the clock at rest, first rising clock edge at 40.5 us | 80 us, saved from 40 us on a 5 ns grid | vout_mean_v, ripple_mv, pin_uw and efficiency_pct over whole skip bursts from 50 us, start_peak_v (highest vout from 40 to 50 us), oxide_v and well_forward_v from 50 us |
 | startup | vout and the latch's 'above' at start_rail (0 V unless forced), 'below' at 0 V | until 20 us after vout first reaches 1.155 V, or 205 us | t_reg_us, the first time vout reaches 1.155 V, vout_max_v, and vout_mean_v and ripple_mv from 10 us after the crossing |
 
 The regulation deck runs through `python3 model/bench.py regulation`, which runs it once for each distinct header and cells and then benches/regulation.py and benches/oxide.py on its files. The loop model's agreement asks for the same point at each main corner and finds that run (doc/model.md).
@@ -48,10 +48,10 @@ Where the time goes: with the earlier settings a clock period took about 1340 ti
 
 ## Design failures
 
-- Unsettled divider tap. The regulation bench first released vout at 2 us with the clock running from 0.5 us. The precharge lifts vout in a few hundred nanoseconds while the comparator is still unpowered, and its input pair, in triode with the tail and drains at ground, loads the tap. vdiv then comes up about 5 % low (ratio 0.476 against 0.502 at 2.5 us, tt) and settles with the tap's time constant of about 16 us. In the clean-clone sign-off of commit ca0dcf7 the ratio at the strobe was still 0.484 at 9 us and 0.5016 at 59 us (tt, vin 0.55 V, 4 uA), so the threshold fell by about 30 mV across the window. The mean over the window read 1.203 V and the ripple 76 mV, where a scratch run of the same point from a settled tap gave 1.183 V and 43 mV. The ripple had included the drift of vout across the window. The bench now holds vout at 1.19 V for 50 us with the clock at rest, so the tap settles before the first clock edge, and reads its figures from 60 us. In a scratch run at tt the tap's ratio was 0.13 % low at 60 us and 0.05 % at 70 us, so about 1.5 mV and 0.6 mV of threshold. The rest costs about 2 s of one thread a microsecond, against about 6 s in regulation. A first cut rested 70 us, which made the sign-off 40 minutes long. The loop model found the flaw: its mean at that point was 17 mV below the old figure.
+- Unsettled divider tap. The regulation bench first released vout at 2 us with the clock running from 0.5 us. The precharge lifts vout in a few hundred nanoseconds while the comparator is still unpowered, and its input pair, in triode with the tail and drains at ground, loads the tap. vdiv then comes up about 5 % low (ratio 0.476 against 0.502 at 2.5 us, tt) and settles with the tap's time constant of about 16 us. In the clean-clone sign-off of commit ca0dcf7 the ratio at the strobe was still 0.484 at 9 us and 0.5016 at 59 us (tt, vin 0.55 V, 4 uA), so the threshold fell by about 30 mV across the window. The mean over the window read 1.203 V and the ripple 76 mV, where a scratch run of the same point from a settled tap gave 1.183 V and 43 mV. The ripple had included the drift of vout across the window. The bench now holds vout at 1.19 V for 40 us with the clock at rest, so most of the tap's error has gone before the first clock edge, and reads its figures from 50 us. In a scratch run at tt the tap's ratio was 0.54 % low at 40 us and 0.13 % at 60 us, about 6 mV and 1.5 mV of threshold, so the window from 50 us still holds a few millivolts of it, more at slow_cold, whose rhigh is slower. The rest costs about 2 s of one thread a microsecond, against about 6 s in regulation. Rests of 70 us and 50 us made the sign-off 41 and 37 minutes long. The loop model found the flaw: its mean at that point was 17 mV below the old figure.
 - Stress at a clock restart. The gate oxide is read from 9.5 us after the first clock edge. With it read from the first edge, a clock resting 70 us put 1.326 V on the gate to source of branch B's second input clamp (xclamp_in) at the first falling edge, at slow_cold and vin 0.65 V, with and without load, against 1.272 V from 80 us on. The clamp's gate is then lifted from a rested boost capacitor. The converter's clock is specified to run, so this is outside regulation and no row holds it, but a system that stops and restarts clk at a high cell voltage reaches it. It is not fixed.
 - Operating point with a powered rail. The pre-charge switch was closed at t = 0, so the operating point had vout at 1.18 V while vin was still dark. The comparator's latches and all the level shifters were then powered with both inputs low and had no defined state, and the pump's wells were held only by leakage. At slow_cold with no load the operating point failed gmin and source stepping, and ngspice fell back to a transient operating point that left the latches metastable. A run started that way pumped for seven periods and overshot to 1.267 V. The switch now opens the run and closes after 10 ns, and the load sink rises with the cell, so the operating point is taken with every supply and load at zero. It then converges at every corner (with ngspice's dynamic gmin stepping, never its transient fallback), and the latches decide in the transient as vout rises.
-- Kit isolbox diodes. The kit's isolbox on each pump switch's deep n-well first stopped the whole-circuit runs with a time step too small. ngspice named the p-well to deep n-well diode (dinner) of branch A's first switch, the one whose wells float whenever vin and node 1 are equal. The wells were then carried by their junction capacitances as cparasitic (110 fF p-well to deep n-well and 15 fF deep n-well to substrate for a 12 um by 14 um well), and the regulation bench printed the largest forward bias of these junctions (row well_forward_bias). The isolbox is now back in the pump. With the solver settings kept after the profile above (KLU, reltol 3e-4, no trtol, abstol or rshunt) and the circuit of commit 6792f01 (early reset, 80 um clock delay), scratch runs with the isolbox ran every case tried: 8 of 8 regulation runs at slow_cold and fast_hot (vin 0.5 and 0.65 V, 0 and 4 uA) and 2 of 2 start-up runs at 0.5 V (tt and slow_cold), all with gmin raised to 100 pS, and then the same 8 regulation runs and 2 start-up runs at 0.5 V (tt and fast_hot) at ngspice's default gmin, which is therefore kept. The clean-clone sign-off of commit ca0dcf7 then ran all 19 whole-circuit points with the isolbox, and every row with a bench was met (README, section Results). The figures moved by at most a few millivolts against the capacitors. We did not find which of the changes since the attempts below removed the stops. The earlier attempts, each on the full 60 us regulation bench at the corners named, were:
+- Kit isolbox diodes. The kit's isolbox on each pump switch's deep n-well first stopped the whole-circuit runs with a time step too small. ngspice named the p-well to deep n-well diode (dinner) of branch A's first switch, the one whose wells float whenever vin and node 1 are equal. The wells were then carried by their junction capacitances as cparasitic (110 fF p-well to deep n-well and 15 fF deep n-well to substrate for a 12 um by 14 um well), and the regulation bench printed the largest forward bias of these junctions (row well_forward_bias). The isolbox is now back in the pump. With the solver settings kept after the profile above (KLU, reltol 3e-4, no trtol, abstol or rshunt) and the circuit of commit 6792f01 (early reset, 80 um clock delay), scratch runs with the isolbox ran every case tried: 8 of 8 regulation runs at slow_cold and fast_hot (vin 0.5 and 0.65 V, 0 and 4 uA) and 2 of 2 start-up runs at 0.5 V (tt and slow_cold), all with gmin raised to 100 pS, and then the same 8 regulation runs and 2 start-up runs at 0.5 V (tt and fast_hot) at ngspice's default gmin, which is therefore kept. The clean-clone sign-off of commit ca0dcf7 then ran all 19 whole-circuit points with the isolbox, and every row with a bench was met (README, section Results). The figures moved by at most a few millivolts against the capacitors. We did not find which of the changes since the attempts below removed the stops, and they are not gone: with the old start `make curves` stopped once, at tt, vin 0.5 V and 3 uA at 53.3 us, on the same diode. With the settled start all 15 points of `make curves` ran (commit a80fc10). The earlier attempts, each on the full 60 us regulation bench at the corners named, were:
   - isolbox w=12u l=14u with the kept settings and steps of at most 1.5 ns: 12 of 15 runs stopped, between 1.2 and 30.5 us, and the start-up run at tt at 36.5 us (the other three were ended unfinished);
   - steps of at most 1 ns: 3 of 4 runs stopped, between 14.6 and 21.5 us;
   - reltol 1e-4 with 2 ns steps: 1 of 2 stopped (slow_cold, 14.5 us);
