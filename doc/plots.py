@@ -113,6 +113,14 @@ def pump_folder(run, corner, vdd):
     raise PlotError(f"{folder}: no run at {corner}, vdd {vdd:g} V")
 
 
+def figure_log(folder):
+    """Where a run's figures are: a command bench's log, or a deck's post script's."""
+    for name in ("command.log", "post.log"):
+        if (Path(folder) / name).is_file():
+            return Path(folder) / name
+    raise PlotError(f"{folder}: neither command.log nor post.log")
+
+
 def waveforms(path):
     try:
         return read_waveforms(path)
@@ -185,7 +193,7 @@ def curve_data(curves, allow_stopped=False):
                 gaps.append(text)
                 figures = {name: math.nan for name in names}
             else:
-                figures = printed_figures(folder / "post.log", names)
+                figures = printed_figures(figure_log(folder), names)
             for name in names:
                 data[vdd][name].append(figures[name])
     return data, same_netlist(folders), gaps
@@ -246,12 +254,12 @@ def twin_rows(signoff, variant, pump_both):
         ("Pump current into 1.155 V, uA (pump bench)", pump(both_pump), pump(alone_pump),
          both_pump, alone_pump),
         ("Efficiency at 4 uA, % (regulation bench)",
-         f"{printed_figures(both_regulation / 'post.log', ['efficiency_pct'])['efficiency_pct']:.2f}",
-         f"{printed_figures(alone_regulation / 'post.log', ['efficiency_pct'])['efficiency_pct']:.2f}",
+         f"{printed_figures(figure_log(both_regulation), ['efficiency_pct'])['efficiency_pct']:.2f}",
+         f"{printed_figures(figure_log(alone_regulation), ['efficiency_pct'])['efficiency_pct']:.2f}",
          both_regulation, alone_regulation),
         ("Mean output at 4 uA, V (regulation bench)",
-         f"{printed_figures(both_regulation / 'post.log', ['vout_mean_v'])['vout_mean_v']:.4f}",
-         f"{printed_figures(alone_regulation / 'post.log', ['vout_mean_v'])['vout_mean_v']:.4f}",
+         f"{printed_figures(figure_log(both_regulation), ['vout_mean_v'])['vout_mean_v']:.4f}",
+         f"{printed_figures(figure_log(alone_regulation), ['vout_mean_v'])['vout_mean_v']:.4f}",
          both_regulation, alone_regulation),
         ("Start-up time from zero at 4 uA (startup bench)",
          startup(both_startup), startup(alone_startup), both_startup, alone_startup),
@@ -352,7 +360,7 @@ def plot_output(plt, data, model, netlist, gaps, run_name, model_name, path):
         axes.set_ylabel(unit)
     right.legend(loc="lower right")
     finish(plt, figure, path, f"Netlist: {netlist}. Run: {run_name}, regulation bench at tt, "
-                              "figures vout_mean_v and ripple_mv over whole skip bursts from 50 us. "
+                              "figures vout_mean_v and ripple_mv over whole skip bursts after its settled start. "
                               f"Dotted: loop model, nominal run at tt of {model_name}."
                               + gap_words(gaps))
 
@@ -381,7 +389,7 @@ def plot_startup(plt, run, run_name, path):
 def plot_regulation(plt, run, run_name, path):
     folder = point_folder(Path(run) / "spec" / "regulation", "tt", 0.55, 4e-6)
     waves = waveforms(folder / "regulation.txt")
-    figures = printed_figures(folder / "post.log", ["vout_mean_v", "ripple_mv"])
+    figures = printed_figures(figure_log(folder), ["vout_mean_v", "ripple_mv"])
     start, stop = shown_bursts(waves["time"], waves["v(xdut.pclk)"], after=60e-6)
     start, stop = start - 0.5e-6, stop + 0.5e-6
     keep = (waves["time"] >= start) & (waves["time"] <= stop)

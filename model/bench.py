@@ -72,6 +72,11 @@ def run_regulation():
     sources = blocks.Sources.from_environment()
     folder = whole_circuit(sources)
     log = (folder / "run.log").read_text()
+
+    # The waveforms stay with the shared run; a link shows them in this run's folder
+    link = Path(spice.environment("SIGNOFF_DIR")) / "regulation.txt"
+    link.unlink(missing_ok=True)
+    link.symlink_to(folder / "regulation.txt")
     print(f"start_peak_v = {spice.figures(log, ('start_peak_v',), 'regulation')['start_peak_v']:.6g}")
     if regulation.main(["--after", f"{WINDOW_START:g}", str(folder / "regulation.txt")]) != 0:
         raise spice.SimulationError("the regulation figures could not be read")
@@ -85,13 +90,27 @@ def run_regulation():
 
 # MODEL
 
-def build(sources):
+def build(sources, seed):
     vdd = float(spice.environment("SIGNOFF_VDD"))
-    noise = noise_figures(sources)
+    levels = sorted({VIN_GRID[0], VIN_GRID[-1], vdd})
+
+    # The runs of a corner start the shared ones in turn, so that the first
+    # of them simulate different blocks at once rather than queue for one.
+    tasks = [("noise", None), ("rail", None)] + [("pump", vin) for vin in levels]
+    found = {}
+    for index in range(len(tasks)):
+        kind, vin = tasks[(index + seed) % len(tasks)]
+        if kind == "noise":
+            found[kind] = noise_figures(sources)
+        elif kind == "rail":
+            found[kind] = blocks.rail(sources)
+        else:
+            found[vin] = blocks.pump(sources, vin)
+
+    noise = found["noise"]
     comparator, values = blocks.comparator(sources, noise["input_noise_uv"] * 1e-6)
-    pumps = tuple(blocks.pump(sources, vin) for vin in sorted({VIN_GRID[0], VIN_GRID[-1], vdd}))
-    model = loop.Loop(pumps=pumps, rail=blocks.rail(sources), comparator=comparator,
-                      ratio=values["divider_ratio"])
+    model = loop.Loop(pumps=tuple(found[vin] for vin in levels), rail=found["rail"],
+                      comparator=comparator, ratio=values["divider_ratio"])
     return model, noise, values
 
 
@@ -104,7 +123,7 @@ def model_figures(model, seed):
 def run_model(seed):
     sources = blocks.Sources.from_environment()
     vdd = float(spice.environment("SIGNOFF_VDD"))
-    model, noise, comparator = build(sources)
+    model, noise, comparator = build(sources, seed)
     vin, load, points = model_figures(model, seed)
 
     print("Every figure below comes from the loop model, fed by block simulations at this corner:")

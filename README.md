@@ -2,7 +2,7 @@
 
 Tayskip is a fully integrated step-up converter in IHP SG13G2. It takes 0.5 to 0.65 V from a small photovoltaic cell and holds a regulated 1.2 V rail at up to 4 uA, from 0 to 70 C, with no inductor and its 200 pF output capacitor on chip. A three-stage charge pump in two branches, clocked half a period apart, boosts the cell voltage. Each charge-transfer switch is a pair: one gate is boosted from vin, so the pump starts from a dark rail, and the other from the output rail, so it carries the regulated current once the rail is up. A comparator samples the divided rail once a clock period and gates the pump clock (skip mode).
 
-Every block is on transistors. The comparator and the divider are drawn in Magic and checked with the kit's KLayout DRC and netgen LVS, and every whole-circuit run simulates their extracted netlists. The pump, the clock generator and the drivers are schematics, with estimated wire loads.
+Every block is on transistors. The comparator and the divider are drawn in Magic and checked with the kit's KLayout DRC and netgen LVS, and every whole-circuit run simulates their extracted netlists. The pump, the clock generator and the drivers are schematics, with estimated wire loads. A cycle-by-cycle loop model in model/, fed by block simulations at each corner, covers the input voltages and loads between the whole-circuit points, load steps of milliseconds and the spread of the mean over mismatch.
 
 ```
  vin ─┬──────────────────────────────────────────────┬───────────────────────┐
@@ -16,26 +16,31 @@ Every block is on transistors. The comparator and the divider are drawn in Magic
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit ca0dcf7 (`signoff run signoff/tayskip.toml`), which ended in SIGNOFF OPEN with only the loop model's three rows open. The comparator and the divider are their extracted layouts, and the pump, clock generator and drivers their schematics, with the kit's isolbox on the pump's deep n-wells. The limits are the specification's. The loop model is not built yet, so its three rows stand open in signoff/pending.
+The figures below come from `.ci/run` on a clean clone of commit 7886caf (`signoff run signoff/tayskip.toml`), which ended in SIGNOFF PASS. The comparator and the divider are their extracted layouts, and the pump, clock generator and drivers their schematics, with the kit's isolbox on the pump's deep n-wells. Rows marked model come from the loop model (doc/model.md), fed by block simulations of the same netlists at each corner. The limits are the specification's. The datasheet (doc/datasheet.md) gives the same run as minimum, typical and maximum, with the curves.
 
 | Row | Limit | tt | slow_cold | fast_hot | Conditions |
 |---|---|---|---|---|---|
-| mean_output, V | 1.155 to 1.245 | 1.195 to 1.227 | 1.197 to 1.231 | 1.190 to 1.221 | vin 0.5 and 0.65 V, load 0 and 4 uA |
-| ripple, mV | at most 120 | 65.6 to 103.7 | 76.8 to 108.4 | 52.4 to 99.0 | as above |
-| gate_oxide, V | at most 1.32 | 1.308 | 1.307 | 1.275 | as above, worst device |
-| well_forward_bias, V (own row) | at most 0.3 | -0.176 | -0.240 | -0.053 | as above; negative is reverse bias |
-| efficiency, % | at least 30 | 38.5 | 40.2 | 34.1 | vin 0.55 V, 4 uA |
-| efficiency_typical, % (stretch) | at least 42 | 38.5, missed | | | vin 0.55 V, 4 uA |
-| noload_power, uW | at most 6 | 2.37 and 3.16 | | | vin 0.5 and 0.65 V, no load |
+| mean_output, V | 1.155 to 1.245 | 1.184 to 1.217 | 1.183 to 1.219 | 1.184 to 1.214 | vin 0.5 and 0.65 V, load 0 and 4 uA |
+| ripple, mV | at most 120 | 37.5 to 72.4 | 35.4 to 75.6 | 35.5 to 74.3 | as above |
+| gate_oxide, V | at most 1.32 | 1.282 | 1.273 | 1.260 | as above, worst device |
+| well_forward_bias, V (own row) | at most 0.3 | -0.178 | -0.256 | -0.064 | as above; negative is reverse bias |
+| efficiency, % | at least 30 | 37.1 | 38.5 | 33.6 | vin 0.55 V, 4 uA |
+| efficiency_typical, % (stretch) | at least 42 | 37.1, missed | | | vin 0.55 V, 4 uA |
+| noload_power, uW | at most 6 | 2.76 and 3.44 | | | vin 0.5 and 0.65 V, no load |
 | startup_time, us | at most 200 | 32.7 | 48.3 | 32.1 | vin 0.5 V, 4 uA, from zero |
 | regulates_typical and regulates, V | 1.155 to 1.245 | 1.195 | 1.195 | 1.186 | as above |
-| free_running_start, us (stretch) | at most 200 | not reached in 205 us (highest vout 1.129 V), missed | | | vin 0.42 V, 4 uA |
+| free_running_start, us (stretch) | at most 200 | not reached in 205 us, missed | | | vin 0.42 V, 4 uA |
 | comparator_offset, mV | sigma at most 4 | 2.04 | 1.92 | 2.51 | 30 mismatch samples, extracted |
 | divider_resistance, MOhm | at least 10 | 15.99 | 21.26 | 10.82 | extracted |
+| offset_spread_low, V (model) | at least 1.125 | 1.173 | 1.166 | 1.164 | lowest mean over vin and load, less 3 sigma of 30 samples |
+| offset_spread_high, V (model) | at most 1.275 | 1.232 | 1.231 | 1.234 | highest mean, plus 3 sigma |
+| model_rail_peak, V (model, own row) | at most 1.32 | 1.268 | 1.267 | 1.270 | highest vout, plus 3 sigma |
+| model_mean_low and model_mean_high, V (model, own rows) | 1.155 to 1.245 | 1.180 to 1.219 | 1.179 to 1.219 | 1.180 to 1.218 | nominal, vin 0.5 to 0.65 V, load 0 to 4 uA |
+| model_agreement, mV | at most 8 | 4.18 | 3.41 | 0.08 | model against transistors, corner's vin, 4 uA |
 
-The thinnest margin is gate_oxide, 12 mV under the limit at tt with vin 0.65 V and no load. The worst device there is the comparator's strobe NAND PMOS on high_bar, gate to drain. The divider bench also prints the kickback left on vdiv at the next strobe (residual_mv): -0.07 mV at tt, 0.07 mV at slow_cold and -0.20 mV at fast_hot, within the 0.5 mV wanted. The comparator's strobe follows half of branch B's last packet at every corner (doc/crossings.md). At vin 0.42 V the pump delivers 4.67 uA into 1.155 V at tt (`signoff sim signoff/tayskip.toml pump --corner tt --at vdd=0.42`, run with the deep n-wells as capacitors), short of the 4 uA load and the rail's own current of about 1.2 uA (the comparator's 1.12 uA in its bench at tt and the divider's 75 nA), so the free-running start stops at 1.13 V.
+The regulation bench now rests the clock for 40 us with vout held, because the divider's tap came up 5 % low from the bench's start and biased the earlier figures (doc/whole_circuit.md, section Design failures). That lowered the means by up to 20 mV and the ripple and gate oxide figures with them. The thinnest margin is now model_agreement at tt, 4.2 mV of 8 mV. The free-running start at 0.42 V stops at 1.13 V because the pump delivers 4.67 uA into 1.155 V there (`signoff sim signoff/tayskip.toml pump --corner tt --at vdd=0.42`, run with the deep n-wells as capacitors), short of the 4 uA load and the rail's own current of about 1.2 uA.
 
-The drawn blocks' own configurations ended in SIGNOFF PASS in that run: signoff/tsk_divider.toml (DRC, LVS, divider_resistance, and the planted layout fault caught by LVS) and signoff/tsk_comparator.toml (DRC, LVS, decision_time of 1.95 to 3.64 ns against 100 ns).
+The drawn blocks' own configurations ended in SIGNOFF PASS in that run: signoff/tsk_divider.toml (DRC, LVS, divider_resistance, and the planted layout fault caught by LVS) and signoff/tsk_comparator.toml (DRC, LVS, decision_time of 1.95 to 3.64 ns against 100 ns). Both planted circuit faults were caught: divider_lower_string_length by divider_resistance and divider_bottom_units_short by model_mean_high.
 
 ## Ports
 
@@ -89,16 +94,17 @@ make test       # the pytest suite: python3 -m pytest -q tests
 
 ## Run times
 
-From the clean-clone `.ci/run` of commit ca0dcf7 on 8 cores, each simulation on one thread:
+From the clean-clone `.ci/run` of commit 7886caf on 8 cores, each simulation on one thread. The times are the run folders' spans, on a machine running up to 19 simulations at once, so they are wall time under load, not CPU time:
 
 | Bench | Runs | Time |
 |---|---|---|
-| regulation | 15 whole-circuit runs of 60 us | 75 CPU-minutes, at most 6.3 minutes a run |
-| startup | 4 whole-circuit runs | 33 CPU-minutes, 17.7 minutes for the run at 0.42 V, which ran 205 us |
-| comparator | 90 mismatch samples of ten decisions | 43 CPU-minutes, at most 42 s a sample |
-| divider, faults, drawn blocks | 3 runs, two faults, DRC, LVS and extraction | a few minutes |
+| regulation | 15 whole-circuit runs of 80 us, 40 us of them at rest | 12.6 to 15.9 minutes a run, all 15 started at once |
+| startup | 4 whole-circuit runs | 17.9 minutes for the run at 0.42 V, which ran 205 us |
+| comparator | 90 mismatch samples of ten decisions, and 6 nominal runs | 0.4 to 1.5 minutes a run |
+| model | 90 samples and 6 nominal runs, which share the comparator's samples, the regulation bench's three points at 4 uA, and one pump, rail and noise run a corner | 0.9 to 1.0 minutes a pump run, seconds for the rail, the noise and the loop |
+| divider, faults, drawn blocks | 3 runs, two faults, DRC, LVS and extraction | faults 35 s, DRC about 90 s a block |
 
-The whole `.ci/run` took 28 minutes of wall time and 155 CPU-minutes (the shell's times of its children). The run at 0.42 V sets the wall time, because sign-off starts it as the 19th of its simulations, 9.3 minutes in. On 2 cores the same work would take about 80 minutes, an estimate from the CPU total. The run of commit 6792f01, with the deep n-wells as capacitors, took 27 minutes and 146 CPU-minutes.
+The whole `.ci/run` took 28 min 34 s of wall time and 169 CPU-minutes (the shell's times of its children, 167.7 user and 1.0 system). On 2 cores the same work would take about 85 minutes, an estimate from the CPU total, not a run. .ci/run lets sign-off run 2.5 simulations a core, at most 19, and the project's command benches lower their priority, so the start-up run at 0.42 V, the 19th simulation, starts at once and keeps a whole core. The run of commit 5640706, with 8 simulations at once and a 50 us rest, took 36 min 37 s and 199 CPU-minutes.
 
 ## Documents
 

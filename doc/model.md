@@ -54,7 +54,26 @@ The nominal run at 4 uA also needs the regulation bench (benches/regulation.sp) 
 
 ## Results
 
-RESULTS
+The clean-clone sign-off of commit 7886caf gave, every figure from the model except transistor_mean_v, which is extracted:
+
+| Figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| vout_low_v, nominal, V | 1.1798 | 1.1791 | 1.1801 |
+| vout_high_v, nominal, V | 1.2188 | 1.2187 | 1.2180 |
+| vout_low_v less 3 sigma, V (offset_spread_low, at least 1.125) | 1.1732 | 1.1664 | 1.1642 |
+| vout_high_v plus 3 sigma, V (offset_spread_high, at most 1.275) | 1.2322 | 1.2314 | 1.2336 |
+| rail_peak_v plus 3 sigma, V (model_rail_peak, at most 1.32) | 1.2679 | 1.2669 | 1.2695 |
+| ripple_max_mv, nominal | 82.7 | 81.6 | 83.2 |
+| model_mean_v at the corner's vin and 4 uA, V | 1.1862 | 1.1790 | 1.1969 |
+| transistor_mean_v, same point, V | 1.1820 | 1.1825 | 1.1968 |
+| model_minus_transistors_mv | 4.18 | -3.41 | 0.08 |
+| input_noise_uv, estimate | 155.8 | 143.0 | 178.3 |
+| step_mean_light_v and step_mean_heavy_v, V | 1.2083 and 1.1863 | 1.2019 and 1.1790 | 1.2179 and 1.1969 |
+| step_lowest_v and step_highest_v, V | 1.1548 and 1.2339 | 1.1530 and 1.2214 | 1.1539 and 1.2532 |
+
+The model's ripple runs higher than the transistors' at most points of the curves (datasheet, section Typical curves), and its mean agrees within 5 mV there. At slow_cold the regulation bench's window still holds a few millivolts of the divider tap's settling from the start (whole-circuit notes, section Design failures), which raises the transistors' mean. With a rest of 70 us the same point differed by 0.42 mV.
+
+In the sign-off of commit 7886caf the planted fault raised vout_high_v to 1.2965 to 1.2971 V at the three corners, and model_mean_high caught it at all three.
 
 ## What the model leaves out
 
@@ -65,7 +84,7 @@ RESULTS
 
 ## Planted fault
 
-tests/faults/divider_bottom_units_short.patch pastes the two bottom units of the divider's lower string with the trim unit's length. The ratio falls from 0.502 to about 0.471, and the row model_mean_high is meant to catch it at every corner. Its sign-off run rebuilds the divider's layout, so the model reads the extracted divider of the faulty layout.
+tests/faults/divider_bottom_units_short.patch pastes the two bottom units of the divider's lower string with the trim unit's length. The ratio falls from 0.502 to about 0.471, and the row model_mean_high catches it at every corner (section Results). Its sign-off run rebuilds the divider's layout, so the model reads the extracted divider of the faulty layout.
 
 ## Tests
 
