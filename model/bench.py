@@ -73,7 +73,7 @@ def run_regulation():
     folder = whole_circuit(sources)
     log = (folder / "run.log").read_text()
 
-    # The waveforms stay with the shared run; a link shows them in this run's folder
+    # A link shows the shared run's waveforms in this run's folder
     link = Path(spice.environment("SIGNOFF_DIR")) / "regulation.txt"
     link.unlink(missing_ok=True)
     link.symlink_to(folder / "regulation.txt")

@@ -16,7 +16,7 @@ Every block is on transistors. The comparator and the divider are drawn in Magic
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 7886caf (`signoff run signoff/tayskip.toml`), which ended in SIGNOFF PASS. The comparator and the divider are their extracted layouts, and the pump, clock generator and drivers their schematics, with the kit's isolbox on the pump's deep n-wells. Rows marked model come from the loop model (doc/model.md), fed by block simulations of the same netlists at each corner. The limits are the specification's. The datasheet (doc/datasheet.md) gives the same run as minimum, typical and maximum, with the curves.
+The figures below come from `.ci/run` on a clean clone of commit 7886caf (`signoff run signoff/tayskip.toml`), which ended in SIGNOFF PASS. The clean-clone run of commit 597f780, which adds the datasheet and a change of the order in which the model's runs start their shared simulations, gave the same values.csv and also ended in SIGNOFF PASS. The comparator and the divider are their extracted layouts, and the pump, clock generator and drivers their schematics, with the kit's isolbox on the pump's deep n-wells. Rows marked model come from the loop model (doc/model.md), fed by block simulations of the same netlists at each corner. The limits are the specification's. The datasheet (doc/datasheet.md) gives the same run as minimum, typical and maximum, with the curves.
 
 | Row | Limit | tt | slow_cold | fast_hot | Conditions |
 |---|---|---|---|---|---|
@@ -104,7 +104,7 @@ From the clean-clone `.ci/run` of commit 7886caf on 8 cores, each simulation on 
 | model | 90 samples and 6 nominal runs, which share the comparator's samples, the regulation bench's three points at 4 uA, and one pump, rail and noise run a corner | 0.9 to 1.0 minutes a pump run, seconds for the rail, the noise and the loop |
 | divider, faults, drawn blocks | 3 runs, two faults, DRC, LVS and extraction | faults 35 s, DRC about 90 s a block |
 
-The whole `.ci/run` took 28 min 34 s of wall time and 169 CPU-minutes (the shell's times of its children, 167.7 user and 1.0 system). On 2 cores the same work would take about 85 minutes, an estimate from the CPU total, not a run. .ci/run lets sign-off run 2.5 simulations a core, at most 19, and the project's command benches lower their priority, so the start-up run at 0.42 V, the 19th simulation, starts at once and keeps a whole core. The run of commit 5640706, with 8 simulations at once and a 50 us rest, took 36 min 37 s and 199 CPU-minutes.
+The whole `.ci/run` took 28 min 34 s of wall time and 169 CPU-minutes (the shell's times of its children, 167.7 user and 1.0 system). The run of commit 597f780 took 23 min 27 s and 166 CPU-minutes, because a corner's first model runs now start its pump, rail and noise runs side by side. On 2 cores the same work would take about 85 minutes, an estimate from the CPU total, not a run. .ci/run lets sign-off run 2.5 simulations a core, at most 19, and the project's command benches lower their priority, so the start-up run at 0.42 V, the 19th simulation, starts at once and keeps a whole core. The run of commit 5640706, with 8 simulations at once and a 50 us rest, took 36 min 37 s and 199 CPU-minutes.
 
 ## Documents
 
