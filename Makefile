@@ -5,8 +5,19 @@ XSCHEM_HOME := $(CURDIR)/build/xschem_home
 
 all: netlist sizing layout
 
+# PYTHON
+# The project's scripts and tests run in a venv of their own, made from
+# requirements.txt at the first target that needs it.
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+
+$(VENV)/ready: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
 # TOP LEVEL
-netlist: build/ip/tayskip.spice
+netlist: build/ip/tayskip.spice build/ip/tayskip_metered.spice
 
 # xschem wants a ~/.xschem folder, so it gets a home of its own inside build/.
 build/ip/tayskip.spice: ip/tayskip.sch $(wildcard ip/*.sym)
@@ -15,6 +26,10 @@ build/ip/tayskip.spice: ip/tayskip.sch $(wildcard ip/*.sym)
 	  --tcl "set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/ip" \
 	  -o $(CURDIR)/build/ip $(CURDIR)/ip/tayskip.sch
 	if grep -q 'IS MISSING' $@; then rm $@; exit 1; fi
+
+# The regulation bench's top level, with a current meter in each block's supply pins
+build/ip/tayskip_metered.spice: build/ip/tayskip.spice benches/metered_top.py
+	python3 benches/metered_top.py $< $@
 
 # LAYOUT
 # Each cell's Magic script writes build/layout/CELL.gds, which the finishing
@@ -41,20 +56,29 @@ layout-png: layout
 	done
 
 # MODEL
-sizing:
-	python3 model/sizing.py
+sizing: $(VENV)/ready
+	$(PYTHON) model/sizing.py
 
 # CHECKS
-test:
-	python3 -m pytest -q tests
+test: $(VENV)/ready
+	$(PYTHON) -m pytest -q tests
 
 signoff: netlist
 	signoff run signoff/tayskip.toml
 
 # TYPICAL CORNER
-typical: netlist
-	signoff sim signoff/tayskip.toml startup --corner tt --at vdd=0.5 --at iload=4u
-	signoff sim signoff/tayskip.toml regulation --corner tt --at vdd=0.55 --at iload=4u
+# The benches' scripts run under signoff with the venv's Python first on PATH.
+typical: netlist layout $(VENV)/ready
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/tayskip.toml startup --corner tt --at vdd=0.5 --at iload=4u
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/tayskip.toml regulation --corner tt --at vdd=0.55 --at iload=4u
+
+# POWER
+# The regulation bench at tt and 0.55 V, with no load and at 4 uA, for the
+# datasheet's power table. Not part of CI.
+.PHONY: power
+power: netlist layout $(VENV)/ready
+	PATH="$(CURDIR)/$(VENV)/bin:$$PATH" signoff sim signoff/tayskip.toml regulation --corner tt \
+	  --at vdd=0.55 --at iload=0,4u -j 2 --out build/power
 
 # FORCED START
 # From vout = 0.3 V with the latch written to 'above', where a gate without

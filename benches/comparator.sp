@@ -43,7 +43,7 @@ xquietload vquiet 0 cparasitic c=50f
 * 'timestep too small' at a strobe. The offset is the same at reltol 1e-4
 * and 5e-5 and moves by up to 0.5 mV at 2e-4. At 1e-3 the StrongARM's
 * decision is taken in one long step and lands on either side.
-.options method=gear reltol=1e-4 vntol=1e-5 trtol=1 rshunt=1e12 cshunt=2e-15
+.options method=gear reltol=1e-4 vntol=1e-5 trtol=1 rshunt=1e12 cshunt=2e-15 klu
 .csparam rail={vrail}
 .csparam cell={vdd}
 

@@ -9,6 +9,13 @@ rcell open vin 20
 ccell vin vss 470p
 .ends cell_source
 
+* The same cell, lit at the operating point.
+.subckt cell_source_lit vin vss
+vcell open vss {vdd}
+rcell open vin 20
+ccell vin vss 470p
+.ends cell_source_lit
+
 * CLOCK SOURCE
 * 1 MHz, 50 %, vin swing, 10 ns edges behind 1 kOhm; the first rising edge is at 0.5 us.
 .subckt clock_source clk vss start=0.5u
@@ -29,6 +36,18 @@ rreference open vref 100k
 iload vout vss pwl(0 0 1u {iload})
 .ends load_sink
 
+* OUTPUT HOLD
+* Holds vout at the level given through 1 kOhm from the operating point to
+* hold, and then lets go. At the operating point the divider's tap takes its
+* DC share of vout and the comparator's latches settle on vout, while vin is
+* still dark.
+.subckt output_hold vout vss level=1.2 hold=2u
+vhold open vss {level}
+shold open vout release vss precharge_switch
+vrelease release vss pwl(0 1 {hold} 1 {hold + 1e-8} 0)
+.model precharge_switch sw vt=0.5 vh=0.1 ron=1k roff=1e13
+.ends output_hold
+
 * OUTPUT PRE-CHARGE
 * Brings vout to the level given through 1 kOhm from 10 ns to hold, 2 us
 * unless given, and then lets go. The switch is open at the operating point,
@@ -42,3 +61,11 @@ sprecharge open vout release vss precharge_switch
 vrelease release vss pwl(0 0 10n 1 {hold} 1 {hold + 1e-8} 0)
 .model precharge_switch sw vt=0.5 vh=0.1 ron=1k roff=1e13
 .ends output_precharge
+
+* DECISION
+* The start-up gate's decision at 'pump' through 10 kOhm, as the comparator's
+* enable node drives its pass gate.
+.subckt enable_held enable vss
+venable open vss {vdd}
+renable open enable 10k
+.ends enable_held

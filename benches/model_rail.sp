@@ -10,6 +10,7 @@ rclock clock_open clk 1k
 
 * PUMP CLOCK, CLOCK GENERATOR, DRIVERS AND PUMP
 .include $ROOT/benches/pump_block.inc
+xenable enable 0 enable_held
 
 * DIVIDER
 xdivider vout 0 vdiv tsk_divider

@@ -7,6 +7,7 @@ xclock clk 0 clock_source
 
 * PUMP CLOCK, CLOCK GENERATOR, DRIVERS AND PUMP
 .include $ROOT/benches/pump_block.inc
+xenable enable 0 enable_held
 
 * HELD OUTPUT
 * 1.155 V until 10.5 us, then 1.0 V, through 10 Ohm so that the current into
@@ -84,6 +85,12 @@ if figures < 9
 end
 if charge_end <= charge_start
   echo "pump: no charge reached the held output from 9.005 us to 9.505 us"
+  quit 1
+end
+* A current that still moves by more than 0.5 % between the two windows has
+* not settled, and its figures would read the settling.
+if (abs(drift_1155_pct) > 0.5) | (abs(drift_1000_pct) > 0.5)
+  echo "error: the pump has not settled, drift $&drift_1155_pct % and $&drift_1000_pct %"
   quit 1
 end
 echo "iout_1155_ua = $&iout_1155_ua"

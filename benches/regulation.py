@@ -6,7 +6,18 @@ from pathlib import Path
 import numpy as np
 
 COLUMNS = ("time", "v(vout)", "v(xdut.pclk)", "power_in", "power_out")
+TAP = "v(xdut.vdiv)"
+# Each block's energy from a supply, in nanojoules, from the meters of the
+# bench's top level
+BLOCK_ENERGIES = {f"p_{supply}_{block}": f"v(xdut.energy_x{block}_{supply})"
+                  for supply, block in (("vin", "clockgen"), ("vin", "drivers"), ("vin", "comparator"),
+                                        ("vin", "pump"), ("vout", "drivers"), ("vout", "comparator"),
+                                        ("vout", "divider"), ("vout", "pump"))}
+BLOCK_POWERS = tuple(BLOCK_ENERGIES)
+ENERGY_SCALE = 1e-9  # J a volt on the meters' capacitors
+REGULATION_COLUMNS = COLUMNS + (TAP,) + tuple(BLOCK_ENERGIES.values())
 PERIOD = 1e-6
+WINDOW_START = 9e-6  # 6.5 us after the first clock edge of the settled start
 
 
 class FigureError(Exception):
@@ -155,12 +166,62 @@ def run(argv, bench, compute, formats, columns=COLUMNS, options=None):
     return 0
 
 
+# SETTLED START
+# The bench starts from an operating point with vout held, where the tap sits
+# at its DC share of vout. Over whole skip cycles of the steady loop the
+# tap's capacitors carry no net charge, so the mean of vdiv less that share
+# over the window's first cycles is what remains of the start. A single cycle
+# of an irregular orbit ends at another vout than it began, and its mean then
+# carries the tap's lag behind that change, so the mean spans TAP_SPAN.
+TAP_SPAN = 10e-6
+
+
+def tap_error(waves, start, ratio, period=PERIOD):
+    """Mean of vdiv less its DC share of vout over the whole skip cycles that
+    span at least TAP_SPAN from start."""
+    time = waves["time"]
+    edges = rising_edges(time, waves["v(xdut.pclk)"])
+    edges = edges[edges >= start - 1e-12]
+    starts = burst_starts(edges, period)
+    if len(starts) < 2:
+        starts = edges
+    later = starts[starts >= starts[0] + TAP_SPAN - 1e-12] if len(starts) else starts
+    if len(later) == 0:
+        raise FigureError(f"no whole skip cycles spanning {1e6 * TAP_SPAN:g} us after the window's start")
+    error = waves[TAP] - ratio * waves["v(vout)"]
+    return time_average(time, error, starts[0], later[0])
+
+
+def regulation_figures(waves, window, period=PERIOD):
+    if window is None:
+        raise FigureError("no window start given")
+    time = waves["time"]
+    if time[0] != 0:
+        raise FigureError(f"the data start at {time[0]:g} s, not at the operating point")
+    if not waves["v(vout)"][0] > 0:
+        raise FigureError("vout is not held at the operating point")
+    ratio = waves[TAP][0] / waves["v(vout)"][0]
+
+    inside = after(waves, window)
+    result = figures(inside, period)
+    start, stop, _ = whole_bursts(inside["time"], inside["v(xdut.pclk)"], period)
+    result["divider_ratio"] = ratio
+    result["tap_error_mv"] = 1e3 * tap_error(inside, start, ratio, period)
+    for name, column in BLOCK_ENERGIES.items():
+        energy = np.interp([start, stop], inside["time"], inside[column])
+        result[f"{name}_uw"] = 1e6 * ENERGY_SCALE * (energy[1] - energy[0]) / (stop - start)
+    return result
+
+
 FORMATS = {"vout_mean_v": ".5f", "ripple_mv": ".2f", "pin_uw": ".4f",
-           "efficiency_pct": ".2f", "window_us": ".3f", "bursts": "d"}
+           "efficiency_pct": ".2f", "window_us": ".3f", "bursts": "d",
+           "divider_ratio": ".6f", "tap_error_mv": ".4f"}
+FORMATS.update({f"{name}_uw": ".4f" for name in BLOCK_POWERS})
 
 
 def main(argv=None):
-    return run(argv, "regulation", figures, FORMATS)
+    return run(argv, "regulation", regulation_figures, FORMATS, REGULATION_COLUMNS,
+               options={"window": (WINDOW_START, "start of the window")})
 
 
 if __name__ == "__main__":

@@ -1,39 +1,90 @@
-Tayskip regulation from a started rail
-.include $ROOT/build/ip/tayskip.spice
+Tayskip regulation from a settled rail
+.include $ROOT/build/ip/tayskip_metered.spice
 .include $ROOT/benches/fixtures.inc
 
 * CONVERTER AND ITS BENCH
-xcell vin 0 cell_source
-xclock clk 0 clock_source start=40.5u
+* The top level carries a zero-volt meter in each block's supply pins.
+xcell vin 0 cell_source_lit
+xclock clk 0 clock_source start=2.5u
 xreference vref 0 reference_source
-xdut vin vout 0 clk vref tayskip
+xdut vin vout 0 clk vref tayskip_metered
 xload vout 0 load_sink
 
 * SETTLED START
-* vout is held at 1.19 V through 1 kOhm and the clock rests for 40 us before
-* its first rising edge. The divider's tap comes up about 5 % low from the fast
-* rise of vout, because the unpowered input pair loads it, and settles with the
-* tap's time constant of about 16 us. Released at 2 us with the clock running,
-* the tap still held the threshold about 30 mV high at 10 us, and the mean over
-* the window read 20 mV high at tt, 0.55 V and 4 uA.
-xprecharge vout 0 output_precharge level=1.19 hold=40u
+* vout is held from the operating point until the first rising clock edge,
+* so the divider's tap starts at its DC share of vout. The tap follows a
+* later change of vout by about 2.5 % less than that share and recovers in
+* 16 to 33 us, so the level is put within about 10 mV of the mean that the
+* loop model gives at the row's vin and load. Raised from zero instead, vout
+* came up with the tap about 5 % low.
+.param hold_level={1.203 + 0.1 * (vdd - 0.5) - 5.5e3 * iload}
+xhold vout 0 output_hold level={hold_level} hold=2.5u
 
+* PUMP AT ITS OPERATING LEVELS
+* Each stage node starts where complete transfers leave it at the end of clk
+* low: branch A has charged node 1 from vin and shared node 2 with node 3,
+* branch B node 1 with node 2 and node 3 with vout. Each p-well starts at the
+* lower terminal of its switch and each deep n-well at the higher, where
+* their selectors hold them. Started from the operating point's levels
+* instead, the pump gave little for several periods and vout sagged 80 mV at
+* slow_cold, and the deep n-wells, which only leakage ties to anything while
+* their switches' terminals are equal, took microseconds to return.
+.param shared_a={(vdd + 2 * hold_level) / 3}
+.param shared_b={(2 * vdd + hold_level) / 3}
+.ic v(xdut.xpump.xbranch_a.node1)={vdd} v(xdut.xpump.xbranch_a.node2)={shared_a}
++ v(xdut.xpump.a_node3)={shared_a} v(xdut.xpump.xbranch_b.node1)={shared_b}
++ v(xdut.xpump.xbranch_b.node2)={shared_b} v(xdut.xpump.b_node3)={hold_level}
+.ic v(xdut.xpump.xbranch_a.xswitch1.well)={vdd} v(xdut.xpump.xbranch_a.xswitch1.isolation)={vdd}
++ v(xdut.xpump.xbranch_a.xswitch2.well)={vdd} v(xdut.xpump.xbranch_a.xswitch2.isolation)={shared_a}
++ v(xdut.xpump.xbranch_a.xswitch3.well)={shared_a} v(xdut.xpump.xbranch_a.xswitch3.isolation)={shared_a}
++ v(xdut.xpump.xbranch_a.xswitch4.well)={shared_a} v(xdut.xpump.xbranch_a.xswitch4.isolation)={hold_level}
++ v(xdut.xpump.xbranch_b.xswitch1.well)={vdd} v(xdut.xpump.xbranch_b.xswitch1.isolation)={shared_b}
++ v(xdut.xpump.xbranch_b.xswitch2.well)={shared_b} v(xdut.xpump.xbranch_b.xswitch2.isolation)={shared_b}
++ v(xdut.xpump.xbranch_b.xswitch3.well)={shared_b} v(xdut.xpump.xbranch_b.xswitch3.isolation)={hold_level}
++ v(xdut.xpump.xbranch_b.xswitch4.well)={hold_level} v(xdut.xpump.xbranch_b.xswitch4.isolation)={hold_level}
+
+* COMPARATOR AT REST
+* The latch at 'below' and the StrongARM reset, as in the comparator's
+* offset bench, for an operating point that nothing else decides.
+.ic v(xdut.xcomparator.above)=0 v(xdut.xcomparator.below)={hold_level}
++ v(xdut.xcomparator.out_div)={hold_level} v(xdut.xcomparator.out_ref)={hold_level}
++ v(xdut.xcomparator.high)={hold_level} v(xdut.xcomparator.high_bar)=0 v(xdut.xcomparator.ramp)=0
++ v(xdut.xcomparator.strobe)=0 v(xdut.xcomparator.sense)={hold_level} v(xdut.xcomparator.ready)={hold_level}
+
+* METERS
+* The energy nodes start from zero. The operating point would put them at
+* each block's current times the 1 TOhm of rshunt.
+.ic v(xdut.energy_xclockgen_vin)=0 v(xdut.energy_xdrivers_vin)=0 v(xdut.energy_xcomparator_vin)=0
++ v(xdut.energy_xpump_vin)=0 v(xdut.energy_xdrivers_vout)=0 v(xdut.energy_xcomparator_vout)=0
++ v(xdut.energy_xdivider_vout)=0 v(xdut.energy_xpump_vout)=0
+
+* SOLVER
+* 1 pS from every node to ground gives the pump's wells a DC path. Without
+* it the operating point with the cell lit and vout held failed at slow_cold
+* on the kit's isolbox junctions.
 .include $ROOT/benches/solver.inc
-.options interp
+.options interp rshunt=1e12
 .csparam load_current={iload}
 .csparam cell_voltage={vdd}
 
+* LENGTH
+* Without load a burst comes every 13 us at 0.65 V, so the window from 9 us
+* needs 31 us to hold two burst starts; at 4 uA bursts come every 2 to 3 us.
+.param run_length={iload > 1e-6 ? 30e-6 : 40e-6}
+.csparam run_end={run_length}
+
 .control
-* Steps of at most 2 ns, at rest too. With 3 to 10 ns a run at tt stopped
-* with a time step too small at a clock edge within 4 us.
-tran 5n 80u 40u 2n
-meas tran start_peak_v max v(vout) from=40u to=50u
+tran 5n $&run_end 0 2n
+meas tran start_peak_v max v(vout) from=2.5u to=9u
 echo "start_peak_v = $&start_peak_v"
 let power_in = -cell_voltage * i(v.xcell.vcell)
 let power_out = load_current * v(vout)
 set wr_singlescale
 set wr_vecnames
-wrdata regulation.txt v(vout) v(xdut.pclk) power_in power_out
+wrdata regulation.txt v(vout) v(xdut.pclk) power_in power_out v(xdut.vdiv)
++ v(xdut.energy_xclockgen_vin) v(xdut.energy_xdrivers_vin) v(xdut.energy_xcomparator_vin)
++ v(xdut.energy_xpump_vin) v(xdut.energy_xdrivers_vout) v(xdut.energy_xcomparator_vout)
++ v(xdut.energy_xdivider_vout) v(xdut.energy_xpump_vout)
 write oxide.raw
 .endc
 .end

@@ -1,8 +1,6 @@
 import argparse
 import os
-import subprocess
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -18,115 +16,79 @@ VIN_GRID = (0.5, 0.55, 0.6, 0.65)
 LOAD_GRID = (0.0, 1e-6, 2e-6, 3e-6, 4e-6)
 STEP_HOLD = 2e-3  # each level of the long load steps
 WHOLE_CELLS = ("tsk_pump", "tsk_clockgen", "tsk_drivers", "tsk_comparator", "tsk_divider")
-WINDOW_START = 50e-6  # 9.5 us after the first clock edge of the settled start
-WINDOW_STOP = 80e-6
 NOISE_LOW = 1e3
+LAW_LEVEL = 1.2  # where the charge-pump law is checked against the pump's own line
 
 
 # NOISE
-# The input stage at the corner without mismatch, integrated up to 1/(2 t)
-# with t the nominal comparator's decision time.
+# The input stage of this run's comparator, integrated up to 1/(2 t) with t
+# its decision time.
 
-def noise_figures(sources):
-    header = sources.nominal()
-    nominal = spice.figures(blocks.comparator_log(sources, header), blocks.COMPARATOR_FIGURES,
-                            "nominal comparator")
-    bandwidth = 0.5 / (nominal["t_decide_ns"] * 1e-9)
-    cells = spice.subcircuits(sources.cells, blocks.COMPARATOR_CELLS)
-
-    def compute(folder):
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / "header.spice").write_text(header)
-        (folder / "cells.spice").write_text(cells)
-        result = comparator_noise.comparator_noise(folder / "header.spice", folder / "cells.spice",
-                                                   folder)
-        rms = comparator_noise.integrated_noise(result, bandwidth, NOISE_LOW)
-        return (f"input_noise_uv = {rms * 1e6:.6g}\nnoise_bandwidth_mhz = {bandwidth * 1e-6:.6g}\n"
-                f"rhigh_noise_ratio = {result.rhigh_ratio:.6g}\n")
-
-    log, _ = spice.shared(sources.shared, "noise",
-                          [header, cells, comparator_noise.BENCH.read_text(), f"{bandwidth:.9g}"],
-                          compute)
-    return spice.figures(log, ("input_noise_uv", "noise_bandwidth_mhz", "rhigh_noise_ratio"),
-                         "noise")
-
-
-# WHOLE CIRCUIT
-# The regulation bench and the model's agreement run the same deck, so the
-# model's point at the corner's vin and 4 uA is simulated once.
-
-def whole_circuit(sources):
-    _, folder = blocks.block_run(sources, "regulation", sources.header, WHOLE_CELLS,
-                                 blocks.BENCHES / "regulation.sp",
-                                 [blocks.FIXTURES, blocks.SOLVER,
-                                  spice.ROOT / "build" / "ip" / "tayskip.spice"])
-    return folder
-
-
-def transistor_mean(sources):
-    waves = regulation.read_waveforms(whole_circuit(sources) / "regulation.txt")
-    return regulation.figures(regulation.after(waves, WINDOW_START))
-
-
-def run_regulation():
-    sources = blocks.Sources.from_environment()
-    folder = whole_circuit(sources)
-    log = (folder / "run.log").read_text()
-
-    # A link shows the shared run's waveforms in this run's folder
-    link = Path(spice.environment("SIGNOFF_DIR")) / "regulation.txt"
-    link.unlink(missing_ok=True)
-    link.symlink_to(folder / "regulation.txt")
-    print(f"start_peak_v = {spice.figures(log, ('start_peak_v',), 'regulation')['start_peak_v']:.6g}")
-    if regulation.main(["--after", f"{WINDOW_START:g}", str(folder / "regulation.txt")]) != 0:
-        raise spice.SimulationError("the regulation figures could not be read")
-    oxide = subprocess.run([sys.executable, str(spice.ROOT / "benches" / "oxide.py"),
-                            "--start", f"{WINDOW_START:g}", "--stop", f"{WINDOW_STOP:g}", "--junctions"],
-                           env=dict(os.environ, SIGNOFF_DIR=str(folder)), capture_output=True, text=True)
-    print(oxide.stdout, end="")
-    if oxide.returncode != 0:
-        raise spice.SimulationError(f"oxide: {oxide.stderr.strip()}")
+def noise_figures(sources, decision_time):
+    bandwidth = 0.5 / decision_time
+    folder = sources.folder / "noise"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(sources.header)
+    (folder / "cells.spice").write_text(spice.subcircuits(sources.cells, blocks.COMPARATOR_CELLS))
+    result = comparator_noise.comparator_noise(folder / "header.spice", folder / "cells.spice", folder)
+    return {"input_noise_uv": 1e6 * comparator_noise.integrated_noise(result, bandwidth, NOISE_LOW),
+            "noise_bandwidth_mhz": 1e-6 * bandwidth,
+            "rhigh_noise_ratio": result.rhigh_ratio}
 
 
 # MODEL
 
-def build(sources, seed):
-    vdd = float(spice.environment("SIGNOFF_VDD"))
-    levels = sorted({VIN_GRID[0], VIN_GRID[-1], vdd})
+def build(sources, vdd, sampled):
+    """The loop at this run's corner and sample, from this run's own block runs.
 
-    # The runs of a corner start the shared ones in turn, so that the first
-    # of them simulate different blocks at once rather than queue for one.
-    tasks = [("noise", None), ("rail", None)] + [("pump", vin) for vin in levels]
-    found = {}
-    for index in range(len(tasks)):
-        kind, vin = tasks[(index + seed) % len(tasks)]
-        if kind == "noise":
-            found[kind] = noise_figures(sources)
-        elif kind == "rail":
-            found[kind] = blocks.rail(sources)
-        else:
-            found[vin] = blocks.pump(sources, vin)
-
-    noise = found["noise"]
-    comparator, values = blocks.comparator(sources, noise["input_noise_uv"] * 1e-6)
-    model = loop.Loop(pumps=tuple(found[vin] for vin in levels), rail=found["rail"],
-                      comparator=comparator, ratio=values["divider_ratio"])
-    return model, noise, values
+    Each deck draws its own mismatch, so the tap's DC ratio comes from the
+    comparator's deck, which also gives the offset, and the tap's own deck
+    adds only its lag and time constant.
+    """
+    tap_run, tap_values = blocks.tap(sources)
+    level = loop.REFERENCE / tap_run.ratio
+    bare, comparator_values = blocks.comparator(sources, 0.0, level)
+    noise = noise_figures(sources, comparator_values["t_decide_ns"] * 1e-9)
+    comparator = loop.Comparator(bare.offset, bare.strobe_delay, bare.supply_current,
+                                 noise["input_noise_uv"] * 1e-6)
+    ratio = comparator_values["divider_ratio"]
+    tap = loop.Tap(ratio=ratio, step_ratio=ratio + tap_run.lag, time_constant=tap_run.time_constant)
+    divider_current = tap_values["i_divider_na"] * 1e-9 * level / blocks.PUMP_LEVELS[0]
+    pump = blocks.sampled_pump(sources, vdd) if sampled else blocks.pump(sources, vdd)
+    model = loop.Loop(pump=pump, rail=blocks.rail(sources, divider_current),
+                      comparator=comparator, tap=tap)
+    return model, dict(tap_values, **comparator_values, **noise)
 
 
-def model_figures(model, seed):
-    vin, load = (grid.ravel() for grid in np.meshgrid(VIN_GRID, LOAD_GRID, indexing="ij"))
-    points = loop.operating_points(model, vin, load, seed=seed)
-    return vin, load, points
+def law_errors(sources, model, vdd):
+    """The charge-pump law's current at LAW_LEVEL against the pump's own line
+    at each end of the input range, in per cent."""
+    errors = {}
+    for vin in (VIN_GRID[0], VIN_GRID[-1]):
+        if abs(vin - vdd) < 1e-9:
+            continue
+        (v_low, v_high), (i_low, i_high) = blocks.pump_line(sources, vin)
+        own = i_low + (i_high - i_low) * (LAW_LEVEL - v_low) / (v_high - v_low)
+        errors[f"pump_law_error_pct_{round(vin * 100)}"] = 100 * (model.pump.current(LAW_LEVEL, vin) / own - 1)
+    return errors
+
+
+def whole_circuit(sources):
+    """The regulation deck at this run's corner, vin and load, and its figures."""
+    blocks.block_run(sources, "regulation", WHOLE_CELLS, blocks.BENCHES / "regulation.sp")
+    waves = regulation.read_waveforms(sources.folder / "regulation" / "regulation.txt",
+                                      regulation.REGULATION_COLUMNS)
+    return regulation.regulation_figures(waves, regulation.WINDOW_START)
 
 
 def run_model(seed):
     sources = blocks.Sources.from_environment()
     vdd = float(spice.environment("SIGNOFF_VDD"))
-    model, noise, comparator = build(sources, seed)
-    vin, load, points = model_figures(model, seed)
+    model, values = build(sources, vdd, sampled=seed != 0)
+    vin, load = (grid.ravel() for grid in np.meshgrid(VIN_GRID, LOAD_GRID, indexing="ij"))
+    points = loop.operating_points(model, vin, load, seed=seed)
 
-    print("Every figure below comes from the loop model, fed by block simulations at this corner:")
+    print("Every figure below comes from the loop model, fed by block simulations of this run:")
     print("the comparator and divider extracted from their layouts, the pump, clock generator and")
     print("drivers as schematics. The noise is an estimate from .noise of the comparator's input stage.")
     figures = {
@@ -135,38 +97,51 @@ def run_model(seed):
         "ripple_max_mv": 1e3 * points.ripple.max(),
         "rail_peak_v": points.peak.max(),
         "threshold_v": model.threshold,
-        "offset_mv": comparator["offset_mv"],
-        "divider_ratio": comparator["divider_ratio"],
-        "input_noise_uv": noise["input_noise_uv"],
-        "rhigh_noise_ratio": noise["rhigh_noise_ratio"],
+        "offset_mv": values["offset_mv"],
+        "divider_ratio": values["divider_ratio"],
+        "tap_ratio": model.tap.ratio,
+        "tap_step_ratio": model.tap.step_ratio,
+        "tap_tau_us": model.tap.time_constant * 1e6,
+        "input_noise_uv": values["input_noise_uv"],
+        "rhigh_noise_ratio": values["rhigh_noise_ratio"],
         "c_rail_pf": model.rail.capacitance * 1e12,
+        "pump_rout_kohm": model.pump.output_resistance * 1e-3,
+        "pump_voc_v": model.pump.open_circuit_voltage,
+        "pump_rested_a": model.pump.rested[0],
+        "pump_rested_b": model.pump.rested[1],
     }
-    for pump in model.pumps:
-        figures[f"pump_rout_kohm_{round(pump.vin * 100)}"] = pump.output_resistance * 1e-3
-        figures[f"pump_voc_v_{round(pump.vin * 100)}"] = pump.open_circuit_voltage
     for k in range(vin.size):
         where = f"{round(vin[k] * 100)}_{round(load[k] * 1e6)}ua"
         figures[f"mean_v_{where}"] = points.mean[k]
         figures[f"ripple_mv_{where}"] = 1e3 * points.ripple[k]
 
     if seed == 0:
+        figures.update(law_errors(sources, model, vdd))
         steps = loop.load_steps(model, vdd, LOAD_GRID[0], LOAD_GRID[-1], STEP_HOLD)
+        figures["step_mean_light_v"] = steps.base.mean
+        figures["step_mean_heavy_v"] = steps.heavy.mean
         figures["step_lowest_v"] = steps.lowest
         figures["step_highest_v"] = steps.highest
-        figures["step_mean_light_v"] = steps.base
-        figures["step_mean_heavy_v"] = steps.settle_mean
+        figures["step_heavy_undershoot_mv"] = 1e3 * steps.heavy.excursion
+        figures["step_heavy_recovery_us"] = 1e6 * steps.heavy.recovery
+        figures["step_light_overshoot_mv"] = 1e3 * steps.light.excursion
+        figures["step_light_recovery_us"] = 1e6 * steps.light.recovery
 
     load_name = os.environ.get("SIGNOFF_ILOAD")
     if load_name is not None and seed == 0:
         iload = spice_value(load_name)
         own = loop.operating_points(model, [vdd], [iload], seed=seed)
-        whole = transistor_mean(sources)
+        whole = whole_circuit(sources)
         difference = 1e3 * (own.mean[0] - whole["vout_mean_v"])
-        print("agreement_mv compares the model with a whole-circuit run of the same netlists:")
-        print("comparator and divider extracted, pump, clock generator and drivers schematic.")
+        print("agreement_mv compares the model with this run's own whole-circuit run of the same")
+        print("netlists: comparator and divider extracted, pump, clock generator and drivers schematic.")
         figures["model_mean_v"] = own.mean[0]
+        figures["model_ripple_mv"] = 1e3 * own.ripple[0]
+        figures["model_window_ripple_mv"] = 1e3 * loop.window_ripple(
+            model, vdd, iload, max(1, round(whole["window_us"] * 1e-6 / model.period)), seed=seed)
         figures["transistor_mean_v"] = whole["vout_mean_v"]
         figures["transistor_ripple_mv"] = whole["ripple_mv"]
+        figures["transistor_tap_error_mv"] = whole["tap_error_mv"]
         figures["model_minus_transistors_mv"] = difference
         figures["agreement_mv"] = abs(difference)
 
@@ -182,28 +157,16 @@ def spice_value(word):
     return float(word)
 
 
-def run_comparator():
-    sources = blocks.Sources.from_environment()
-    for line in blocks.comparator_log(sources).splitlines():
-        if spice.FIGURE.match(line.strip()):
-            print(line.strip())
-
-
 def main(argv=None):
     # Sign-off's start-up runs, decks of normal priority, then keep their
-    # cores while these commands share the rest.
+    # cores while this command shares the rest.
     os.nice(5)
     parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=("model", "comparator", "regulation"))
-    arguments = parser.parse_args(argv)
+    parser.add_argument("bench", choices=("model",))
+    parser.parse_args(argv)
     try:
-        if arguments.bench == "comparator":
-            run_comparator()
-        elif arguments.bench == "regulation":
-            run_regulation()
-        else:
-            seed = os.environ.get("SIGNOFF_SEED")
-            run_model(int(seed) if seed else 0)
+        seed = os.environ.get("SIGNOFF_SEED")
+        run_model(int(seed) if seed else 0)
     except (spice.SimulationError, loop.ModelError, regulation.FigureError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

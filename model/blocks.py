@@ -1,9 +1,8 @@
-import os
 from dataclasses import dataclass
 from pathlib import Path
 
 import spice
-from loop import Comparator, Pump, Rail
+from loop import STAGES, Comparator, Pump, Rail, Tap
 
 BENCHES = spice.ROOT / "benches"
 FIXTURES = BENCHES / "fixtures.inc"
@@ -14,104 +13,175 @@ COMPARATOR_CELLS = ("tsk_comparator", "tsk_divider")
 PUMP_CELLS = ("tsk_pump", "tsk_clockgen", "tsk_drivers")
 RAIL_CELLS = PUMP_CELLS + ("tsk_divider",)
 COMPARATOR_FIGURES = ("offset_mv", "divider_ratio", "t_strobe_ns", "t_decide_ns", "i_vout_na")
-PUMP_FIGURES = ("vout_low_v", "vout_high_v", "iout_low_ua", "iout_high_ua")
+PUMP_FIGURES = ("vout_held_v", "iout_ua", "drift_pct")
+RESTED_FIGURES = ("rested_a", "rested_b")
 RAIL_FIGURES = ("c_rail_pf", "i_rest_low_na", "i_rest_high_na")
+TAP_FIGURES = ("tap_ratio", "tap_step_ratio", "tap_tau_us", "i_divider_na")
 LANDING_DELAYS_NS = tuple(range(0, 501, 25))
+PUMP_LEVELS = (1.15, 1.25)  # held outputs that bracket the regulated band
+SAMPLE_LEVEL = 1.2  # the loop's level, for a mismatch sample's one run
+DRIFT_LIMIT_PCT = 0.5  # between the two measured periods, the run has settled
 
 
 @dataclass(frozen=True)
 class Sources:
-    """signoff's header and cells for one run, and where shared runs are kept."""
+    """signoff's header and cells for one run, and the run's own folder."""
     header: str
     cells: str
-    shared: Path
-    seeded: bool
+    folder: Path
 
     @classmethod
     def from_environment(cls):
-        run_folder = Path(spice.environment("SIGNOFF_DIR"))
+        folder = Path(spice.environment("SIGNOFF_DIR"))
         header = Path(spice.environment("SIGNOFF_HEADER")).read_text()
         cells = Path(spice.environment("SIGNOFF_NETLIST")).read_text()
+        return cls(header, cells, folder)
 
-        return cls(header, cells, shared_folder(run_folder), bool(os.environ.get("SIGNOFF_SEED")))
-
-    @property
-    def own(self):
-        """This run's header: its mismatch sample, or the corner as every nominal run has it."""
-        return self.header if self.seeded else self.nominal()
-
-    def nominal(self, **parameters):
-        """The corner without mismatch, with some parameters set."""
-        header, _ = spice.nominal_header(self.header)
+    def with_parameters(self, **parameters):
+        header = self.header
         for name, value in parameters.items():
             header = spice.with_parameter(header, name, value)
         return header
 
 
-def shared_folder(run_folder):
-    """Where the runs of one sign-off keep what they share.
-
-    In build/signoff/NAME every bench's runs and every planted fault's runs
-    share it, so a fault's run finds the runs that its patch does not change.
-    Elsewhere, as under signoff sim --out, the runs of one call share it.
-    """
-    run_folder = Path(run_folder).resolve()
-    for folder in run_folder.parents:
-        if folder.parent.name == "signoff" and folder.parent.parent.name == "build":
-            return folder / "shared"
-    return run_folder.parent.parent / "shared"
+def block_run(sources, name, cell_names, bench, header=None, parameters=None, replacements=None):
+    """A bench deck on some cells, in a folder of this run's own; its log."""
+    folder = sources.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "header.spice").write_text(header or sources.header)
+    (folder / "cells.spice").write_text(spice.subcircuits(sources.cells, cell_names))
+    body = spice.bench_body(bench, replacements)
+    text = spice.deck(f"Tayskip {name}", folder / "header.spice", folder / "cells.spice", body,
+                      parameters)
+    return spice.run(text, folder, "run")
 
 
-def block_run(sources, name, header, cell_names, bench, includes=()):
-    """A bench deck on some cells, run once for each distinct deck; its log and folder."""
-    cells = spice.subcircuits(sources.cells, cell_names)
-    body = spice.bench_body(bench)
-    bare = "\n".join(line for line in header.splitlines() if not line.startswith("*"))
-    texts = [bare, cells, body] + [Path(path).read_text() for path in includes]
+# COMPARATOR AND TAP
 
-    def compute(folder):
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / "header.spice").write_text(header)
-        (folder / "cells.spice").write_text(cells)
-        text = spice.deck(f"Tayskip {name}", folder / "header.spice", folder / "cells.spice", body)
-        return spice.run(text, folder, "run")
-
-    return spice.shared(sources.shared, name, texts, compute)
+def tap(sources):
+    """The tap at the top's step from 1.15 to 1.25 V, loaded as the comparator loads it."""
+    values = spice.figures(block_run(sources, "tap", COMPARATOR_CELLS, BENCHES / "model_tap.sp"),
+                           TAP_FIGURES, "tap")
+    return Tap(ratio=values["tap_ratio"], step_ratio=values["tap_step_ratio"],
+               time_constant=values["tap_tau_us"] * 1e-6), values
 
 
-# COMPARATOR
-# The comparator bench and the model's samples run the same deck, so each
-# mismatch sample's comparator is simulated once.
-
-def comparator_log(sources, header=None):
-    log, _ = block_run(sources, "comparator", header or sources.own, COMPARATOR_CELLS,
-                       BENCHES / "comparator.sp", [FIXTURES])
-    return log
-
-
-def comparator(sources, noise):
-    values = spice.figures(comparator_log(sources), COMPARATOR_FIGURES, "comparator")
+def comparator(sources, noise, rail_level):
+    """The comparator and divider on a rail at the loop's level."""
+    header = sources.with_parameters(vrail=f"{rail_level:.6g}")
+    log = block_run(sources, "comparator", COMPARATOR_CELLS, BENCHES / "comparator.sp", header)
+    values = spice.figures(log, COMPARATOR_FIGURES, "comparator")
     return Comparator(offset=values["offset_mv"] * 1e-3, strobe_delay=values["t_strobe_ns"] * 1e-9,
                       supply_current=values["i_vout_na"] * 1e-9, noise=noise), values
 
 
-# PUMP AND RAIL
-# Both at the corner without mismatch, which changes them little.
+# PUMP
+# Each run holds vout at one level and starts the stage nodes at the levels
+# that complete transfers give, and each well where its selectors hold it,
+# so two periods settle it. The first level's
+# run of a nominal corner also rests the pump for two periods and lands the
+# first packets after them.
+
+def stage_levels(vin, vout):
+    """Each stage node at the end of clk low: branch A has just charged node 1
+    from vin and shared node 2 with node 3, branch B node 1 with node 2 and
+    node 3 with vout."""
+    shared_a = (vin + 2 * vout) / 3
+    shared_b = (2 * vin + vout) / 3
+    return {("a", 1): vin, ("a", 2): shared_a, ("a", 3): shared_a,
+            ("b", 1): shared_b, ("b", 2): shared_b, ("b", 3): vout}
+
+
+def well_levels(vin, vout):
+    """Each switch's p-well at its lower terminal and deep n-well at its
+    higher, with the stage nodes at stage_levels."""
+    stages = stage_levels(vin, vout)
+    wells = {}
+    for branch in ("a", "b"):
+        nodes = [vin] + [stages[(branch, node)] for node in (1, 2, 3)] + [vout]
+        for switch in range(1, 5):
+            send, receive = nodes[switch - 1], nodes[switch]
+            wells[(branch, switch, "well")] = min(send, receive)
+            wells[(branch, switch, "isolation")] = max(send, receive)
+    return wells
+
+
+def hierarchical(cells):
+    return ".subckt tsk_pump_branch" in spice.subcircuits(cells, ("tsk_pump",))
+
+
+def stage_node(cells, branch, node):
+    """The name of a stage node of the pump instance xpump, in the schematic's
+    hierarchy or in a flat extracted netlist."""
+    if node == 3:
+        return f"xpump.{branch}_node3"
+    if hierarchical(cells):
+        return f"xpump.xbranch_{branch}.node{node}"
+    return f"xpump.xbranch_{branch}_node{node}"
+
+
+def well_node(cells, branch, switch, kind):
+    if hierarchical(cells):
+        return f"xpump.xbranch_{branch}.xswitch{switch}.{kind}"
+    return f"xpump.xbranch_{branch}_xswitch{switch}_{kind}"
+
+
+def pump_run(sources, vin, level, rest):
+    initial = [f"v({stage_node(sources.cells, branch, node)})={value:.6g}"
+               for (branch, node), value in stage_levels(vin, level).items()]
+    initial += [f"v({well_node(sources.cells, branch, switch, kind)})={value:.6g}"
+                for (branch, switch, kind), value in well_levels(vin, level).items()]
+    initial = " ".join(initial)
+    name = f"pump_{vin:g}_{level:g}"
+    log = block_run(sources, name, PUMP_CELLS, BENCHES / "model_pump.sp",
+                    sources.with_parameters(vdd=f"{vin:g}"),
+                    {"level": f"{level:g}", "rest": "1" if rest else "0"},
+                    {"$STAGE_LEVELS": f".ic {initial}"})
+    names = PUMP_FIGURES + tuple(f"landed_{delay}" for delay in LANDING_DELAYS_NS)
+    values = spice.figures(log, names + (RESTED_FIGURES if rest else ()), f"pump at {vin:g} V")
+    if abs(values["drift_pct"]) > DRIFT_LIMIT_PCT:
+        raise spice.SimulationError(f"pump at {vin:g} V and {level:g} V: the current moved "
+                                    f"{values['drift_pct']:.3g} % between its two periods")
+    return values
+
+
+def landing(values):
+    return tuple((delay * 1e-9, values[f"landed_{delay}"]) for delay in LANDING_DELAYS_NS)
+
 
 def pump(sources, vin):
-    log, _ = block_run(sources, f"pump_{vin:g}", sources.nominal(vdd=f"{vin:g}"), PUMP_CELLS,
-                    BENCHES / "model_pump.sp", [FIXTURES, SOLVER, PUMP_BLOCK])
-    names = PUMP_FIGURES + tuple(f"landed_{delay}" for delay in LANDING_DELAYS_NS)
-    values = spice.figures(log, names, f"pump at {vin:g} V")
-    landing = tuple((delay * 1e-9, values[f"landed_{delay}"]) for delay in LANDING_DELAYS_NS)
-    return Pump(vin=vin, levels=(values["vout_low_v"], values["vout_high_v"]),
-                currents=(values["iout_low_ua"] * 1e-6, values["iout_high_ua"] * 1e-6),
-                landing=landing)
+    """Both levels, and the first packets after a rest."""
+    low = pump_run(sources, vin, PUMP_LEVELS[0], rest=True)
+    high = pump_run(sources, vin, PUMP_LEVELS[1], rest=False)
+    return Pump(vin=vin, levels=(low["vout_held_v"], high["vout_held_v"]),
+                currents=(low["iout_ua"] * 1e-6, high["iout_ua"] * 1e-6), landing=landing(low),
+                rested=(low["rested_a"], low["rested_b"]))
 
 
-def rail(sources):
-    log, _ = block_run(sources, "rail", sources.nominal(), RAIL_CELLS, BENCHES / "model_rail.sp",
-                    [FIXTURES, SOLVER, PUMP_BLOCK])
+def sampled_pump(sources, vin):
+    """One level at the loop's, for a mismatch sample.
+
+    The line's slope is the ideal pump's, whose open-circuit voltage is
+    (N + 1) vin, and the first packets after a rest are the steady ones.
+    """
+    values = pump_run(sources, vin, SAMPLE_LEVEL, rest=False)
+    level, current = values["vout_held_v"], values["iout_ua"] * 1e-6
+    conductance = current / ((STAGES + 1) * vin - level)
+    return Pump(vin=vin, levels=(level, level + 0.1), currents=(current, current - 0.1 * conductance),
+                landing=landing(values))
+
+
+def pump_line(sources, vin):
+    """The two levels alone, to check the charge-pump law at another vin."""
+    low, high = (pump_run(sources, vin, level, rest=False) for level in PUMP_LEVELS)
+    return (low["vout_held_v"], high["vout_held_v"]), (low["iout_ua"] * 1e-6, high["iout_ua"] * 1e-6)
+
+
+# RAIL
+
+def rail(sources, divider_current):
+    log = block_run(sources, "rail", RAIL_CELLS, BENCHES / "model_rail.sp")
     values = spice.figures(log, RAIL_FIGURES, "rail")
     rest = 0.5 * (values["i_rest_low_na"] + values["i_rest_high_na"]) * 1e-9
-    return Rail(capacitance=values["c_rail_pf"] * 1e-12, rest_current=rest)
+    return Rail(capacitance=values["c_rail_pf"] * 1e-12, rest_current=rest,
+                divider_current=divider_current)

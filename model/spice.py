@@ -1,5 +1,3 @@
-import fcntl
-import hashlib
 import math
 import os
 import re
@@ -8,9 +6,6 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)\s*$")
-MISMATCH_LIBRARY = re.compile(r"^(\.lib\s+\S+\s+\S+)_mismatch\s*$", re.IGNORECASE)
-SEED = re.compile(r"^\.option\s+seed\s*=", re.IGNORECASE)
-LOAD = re.compile(r"^\.param\s+iload\s*=", re.IGNORECASE)
 
 
 class SimulationError(Exception):
@@ -44,32 +39,6 @@ def bench_body(path, replacements=None):
             raise SimulationError(f"{path}: '{old}' found {count} times, not once")
         body = body.replace(old, new)
     return body
-
-
-def nominal_header(text):
-    """The corner's header without mismatch: the kit's nominal sections, no
-    seed, no load and no comment, so that every run at a corner writes it alike."""
-    lines = []
-    replaced = 0
-    for line in text.splitlines():
-        if SEED.match(line) or LOAD.match(line) or line.startswith("*") or not line.strip():
-            continue
-        match = MISMATCH_LIBRARY.match(line.strip())
-        if match:
-            line = match.group(1)
-            replaced += 1
-        lines.append(line)
-    if "_mismatch" in "\n".join(lines).lower():
-        raise SimulationError("the header names a mismatch section that could not be replaced")
-    return "\n".join(lines) + "\n", replaced
-
-
-def fingerprint(*texts):
-    digest = hashlib.sha256()
-    for text in texts:
-        digest.update(text.encode())
-        digest.update(b"\0")
-    return digest.hexdigest()[:16]
 
 
 # RUNS
@@ -169,25 +138,3 @@ def subcircuits(text, names):
                 waiting.append(words[-1])
             statement = line
     return "\n".join("\n".join(blocks[name]) for name in order) + "\n"
-
-
-# SHARED RUNS
-# A simulation that several sign-off runs need (the comparator of one mismatch
-# sample, the pump of one corner) runs once. Its key is the full text of what
-# it simulates, so two runs share a result only when their decks are the same.
-
-def shared(folder, name, texts, compute):
-    """compute(work) once for these texts; its log and its work folder."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    key = f"{name}-{fingerprint(*texts)}"
-    done = folder / f"{key}.log"
-    work = folder / key
-    with open(folder / f"{key}.lock", "w") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        if not done.is_file():
-            log = compute(work)
-            partial = folder / f"{key}.partial"
-            partial.write_text(log)
-            partial.rename(done)
-    return done.read_text(), work

@@ -19,15 +19,20 @@ PACKET = CURRENT * 0.5e-6 / CAPACITANCE  # 25 mV an edge
 INSTANT = ((0.0, 0.0), (1e-9, 1.0), (500e-9, 1.0))
 
 
-def pump(vin, current=CURRENT, landing=INSTANT):
-    return loop.Pump(vin=vin, levels=(1.15, 1.25), currents=(current, current), landing=landing)
+def pump(vin=0.55, current=CURRENT, landing=INSTANT, rested=(1.0, 1.0)):
+    # A line so steep that the current is the same over the band: 1 uA less
+    # across 1 kV.
+    return loop.Pump(vin=vin, levels=(1.15, 1001.15), currents=(current, current - 1e-6),
+                     landing=landing, rested=rested)
 
 
-def model(offset=0.0, ratio=0.5, noise=0.0, rest=0.0, landing=INSTANT, strobe=300e-9):
+def model(offset=0.0, ratio=0.5, noise=0.0, rest=0.0, divider=0.0, landing=INSTANT, strobe=300e-9,
+          lag=0.0, tau=1e-3, rested=(1.0, 1.0)):
     comparator = loop.Comparator(offset=offset, strobe_delay=strobe, supply_current=0.0, noise=noise)
-    return loop.Loop(pumps=(pump(0.5, landing=landing), pump(0.65, landing=landing)),
-                     rail=loop.Rail(capacitance=CAPACITANCE, rest_current=rest),
-                     comparator=comparator, ratio=ratio)
+    return loop.Loop(pump=pump(landing=landing, rested=rested),
+                     rail=loop.Rail(capacitance=CAPACITANCE, rest_current=rest, divider_current=divider),
+                     comparator=comparator,
+                     tap=loop.Tap(ratio=ratio, step_ratio=ratio + lag, time_constant=tau))
 
 
 # KNOWN ANSWERS
@@ -95,25 +100,61 @@ def test_noise_spreads_the_decisions():
         quiet.high[0, 200:].max() - quiet.low[0, 200:].min()
 
 
-def test_pump_line_and_interpolation_in_vin():
+def test_pump_line_and_the_charge_pump_law_in_vin():
     sloped = loop.Pump(vin=0.5, levels=(1.15, 1.25), currents=(10e-6, 8e-6), landing=INSTANT)
     assert sloped.output_resistance == pytest.approx(50e3)
     assert sloped.open_circuit_voltage == pytest.approx(1.65)
     assert sloped.current(1.2) == pytest.approx(9e-6)
-    steep = loop.Pump(vin=0.65, levels=(1.15, 1.25), currents=(20e-6, 18e-6), landing=INSTANT)
-    pumps = loop.Loop(pumps=(steep, sloped), rail=loop.Rail(CAPACITANCE, 0.0),
-                      comparator=loop.Comparator(0.0, 300e-9, 0.0, 0.0), ratio=0.5)
-    _, low, high = pumps.pump_lines([0.5, 0.575, 0.65])
-    assert low == pytest.approx([10e-6, 15e-6, 20e-6])
-    assert high == pytest.approx([8e-6, 13e-6, 18e-6])
+    # The open-circuit voltage scales with vin, the resistance stays.
+    assert sloped.current(1.2, 0.65) == pytest.approx((1.65 * 1.3 - 1.2) / 50e3)
+    assert sloped.current(1.2, 0.4) == pytest.approx((1.65 * 0.8 - 1.2) / 50e3)
+    assert sloped.current(1.2, [0.5, 0.65]) == pytest.approx([9e-6, (1.65 * 1.3 - 1.2) / 50e3])
+
+
+def test_enabled_periods_drain_the_divider_and_skipped_ones_the_rest():
+    # The pump's figures already carry the drivers' and the pump's own draw,
+    # so with 3 uA of load, 1 uA at rest and nothing for the divider the
+    # duty is (3 + 1) / (10 + 1), not the (3 + 1) / 10 of counting the rest
+    # in enabled periods too.
+    trace = loop.simulate(model(rest=1e-6), [0.55], [3e-6], [1.19], 6000)
+    assert trace.enabled[0, 500:].mean() == pytest.approx(4 / 11, rel=0.01)
+    trace = loop.simulate(model(rest=1e-6, divider=1e-6), [0.55], [3e-6], [1.19], 6000)
+    assert trace.enabled[0, 500:].mean() == pytest.approx(0.4, rel=0.01)
+
+
+def test_rested_packets_follow_every_skip():
+    # With one period on and one off every enabled period is a rested one,
+    # so rested packets of 1.25 times lower the duty by that factor.
+    plain = loop.simulate(model(), [0.55], [4e-6], [1.19], 4000)
+    rested = loop.simulate(model(rested=(1.25, 1.25)), [0.55], [4e-6], [1.19], 4000)
+    assert plain.enabled[0, 500:].mean() == pytest.approx(0.4, rel=0.01)
+    assert rested.enabled[0, 500:].mean() < 0.4 / 1.2
+
+
+def test_rested_packets_outside_reason_fail():
     with pytest.raises(loop.ModelError):
-        pumps.pump_lines([0.7])
+        pump(rested=(0.2, 1.0))
 
 
-def test_load_steps_move_the_mean_down_and_back():
-    steps = loop.load_steps(model(), 0.55, 0.0, 4e-6, 1e-3)
-    assert steps.settle_mean < steps.base
-    assert steps.lowest < steps.settle_mean < steps.highest
+def test_tap_error_decays_with_its_time_constant():
+    # A fast step of vout moves the tap by its step ratio; the departure from
+    # the DC share then decays with the time constant.
+    tap = loop.Tap(ratio=0.5, step_ratio=0.48, time_constant=20e-6)
+    assert tap.lag == pytest.approx(-0.02)
+    error = loop.tap_error(0.0, 0.01, 1e-6, tap)
+    assert error == pytest.approx(-0.02 * 0.01 * np.exp(-0.5e-6 / 20e-6))
+    later = loop.tap_error(error, 0.0, 20e-6, tap)
+    assert later == pytest.approx(error / np.e)
+
+
+def test_lagging_tap_deepens_and_lengthens_a_load_step():
+    # A tap that follows a fall of vout by less than its DC share reads vout
+    # high, so the loop lets it fall further and recovers with the tap.
+    settled = loop.load_steps(model(), 0.55, 1e-6, 6e-6, 1e-3)
+    lagging = loop.load_steps(model(lag=-0.1, tau=50e-6), 0.55, 1e-6, 6e-6, 1e-3)
+    assert settled.heavy.excursion < 1e-3
+    assert lagging.heavy.excursion > settled.heavy.excursion + 5e-3
+    assert lagging.heavy.recovery > settled.heavy.recovery + 20e-6
 
 
 # BAD FIGURES
@@ -121,6 +162,7 @@ def test_load_steps_move_the_mean_down_and_back():
 @pytest.mark.parametrize("fields", [
     {"levels": (1.25, 1.15)},
     {"currents": (10e-6, -1e-6)},
+    {"currents": (9e-6, 10e-6)},
     {"landing": ((0.0, 0.0), (1e-9, 0.5))},
     {"landing": ((1e-9, 0.0), (500e-9, 1.0))},
     {"landing": ((0.0, 0.0), (300e-9, 1.0), (200e-9, 1.0))},
@@ -138,8 +180,9 @@ def test_loop_figures_that_cannot_be_right_fail():
     with pytest.raises(loop.ModelError):
         model(strobe=600e-9)
     with pytest.raises(loop.ModelError):
-        loop.Loop(pumps=(pump(0.5),), rail=loop.Rail(CAPACITANCE, 0.0),
-                  comparator=loop.Comparator(0.0, 300e-9, 0.0, 0.0), ratio=0.5)
+        model(tau=0.0)
+    with pytest.raises(loop.ModelError):
+        model(rest=1e-6, divider=2e-6)
 
 
 def test_block_log_figures_are_read_exactly():
@@ -162,19 +205,8 @@ def test_bad_block_logs_fail(case, message):
 
 # HEADERS AND CELLS
 
-def test_nominal_header_drops_mismatch_seed_load_and_comments():
-    text = (CASES / "sample_header.spice").read_text()
-    nominal, replaced = spice.nominal_header(text)
-    assert replaced == 4
-    assert "_mismatch" not in nominal and "seed" not in nominal and "iload" not in nominal
-    assert ".lib /kit/cornerMOSlv.lib mos_tt" in nominal.splitlines()
-    assert not any(line.startswith("*") for line in nominal.splitlines())
-    assert spice.with_parameter(nominal, "vdd", "0.65").count(".param vdd=0.65") == 1
-
-
-def test_nominal_header_fails_on_a_mismatch_it_cannot_replace():
-    with pytest.raises(spice.SimulationError):
-        spice.nominal_header(".include /kit/models_mismatch.lib\n")
+def test_with_parameter_sets_one_line():
+    assert spice.with_parameter(".param vdd=0.55\n", "vdd", "0.65").count(".param vdd=0.65") == 1
     with pytest.raises(spice.SimulationError):
         spice.with_parameter(".param vrail=1.2\n", "vdd", "0.5")
 
@@ -189,28 +221,44 @@ def test_subcircuits_bring_what_they_use_and_nothing_else():
         spice.subcircuits(text, ("absent",))
 
 
-def test_shared_runs_compute_once(tmp_path):
-    calls = []
+# PUMP START
 
-    def compute(folder):
-        calls.append(folder)
-        return "offset_mv = 1\n"
-
-    first = spice.shared(tmp_path, "comparator", ["header", "cells"], compute)
-    second = spice.shared(tmp_path, "comparator", ["header", "cells"], compute)
-    other = spice.shared(tmp_path, "comparator", ["header", "other cells"], compute)
-    assert first == second
-    assert other[1] != first[1]
-    assert len(calls) == 2
-
-
-def test_shared_folder_spans_a_whole_sign_off_run(tmp_path):
+def test_stage_levels_of_complete_transfers():
     import blocks
 
-    root = tmp_path / "build" / "signoff" / "tayskip"
-    bench = root / "spec" / "model" / "tt_sample_3"
-    fault = root / "faults" / "divider_bottom_units_short" / "run" / "spec" / "model" / "tt"
-    assert blocks.shared_folder(bench) == (root / "shared").resolve()
-    assert blocks.shared_folder(fault) == (root / "shared").resolve()
-    elsewhere = tmp_path / "build" / "runs" / "look" / "spec" / "model" / "tt"
-    assert blocks.shared_folder(elsewhere) == (tmp_path / "build" / "runs" / "look" / "spec" / "shared").resolve()
+    levels = blocks.stage_levels(0.5, 1.15)
+    assert levels[("a", 1)] == pytest.approx(0.5)
+    assert levels[("a", 2)] == levels[("a", 3)] == pytest.approx((0.5 + 2.3) / 3)
+    assert levels[("b", 1)] == levels[("b", 2)] == pytest.approx((1.0 + 1.15) / 3)
+    assert levels[("b", 3)] == pytest.approx(1.15)
+
+
+def test_stage_nodes_in_either_netlist():
+    import blocks
+
+    hierarchical = ".subckt tsk_pump vin vout\nxbranch_a vin vout tsk_pump_branch\n.ends\n" \
+                   ".subckt tsk_pump_branch vin vout\n.ends\n"
+    flat = ".subckt tsk_pump vin vout\nX0 xbranch_a_node1 vin vout vss sg13_lv_nmos\n.ends\n"
+    assert blocks.stage_node(hierarchical, "a", 1) == "xpump.xbranch_a.node1"
+    assert blocks.stage_node(flat, "b", 2) == "xpump.xbranch_b_node2"
+    assert blocks.stage_node(flat, "a", 3) == blocks.stage_node(hierarchical, "a", 3) == "xpump.a_node3"
+
+
+def test_wells_sit_at_their_switches_terminals():
+    import blocks
+
+    wells = blocks.well_levels(0.5, 1.15)
+    shared_a, shared_b = (0.5 + 2.3) / 3, (1.0 + 1.15) / 3
+    assert wells[("a", 1, "well")] == wells[("a", 1, "isolation")] == pytest.approx(0.5)
+    assert wells[("a", 2, "well")] == pytest.approx(0.5)
+    assert wells[("a", 2, "isolation")] == pytest.approx(shared_a)
+    assert wells[("a", 4, "well")] == pytest.approx(shared_a)
+    assert wells[("a", 4, "isolation")] == pytest.approx(1.15)
+    assert wells[("b", 1, "isolation")] == pytest.approx(shared_b)
+    assert wells[("b", 3, "well")] == pytest.approx(shared_b)
+    assert wells[("b", 4, "well")] == wells[("b", 4, "isolation")] == pytest.approx(1.15)
+
+
+def test_window_ripple_of_a_one_on_one_off_orbit():
+    drain = PACKET * CAPACITANCE / 1e-6
+    assert loop.window_ripple(model(), 0.55, drain, 20) == pytest.approx(1.5 * PACKET, rel=0.01)

@@ -17,8 +17,9 @@ STEP_DOWN = 10.5e-6
 # Mean current into the held output in each of the bench's windows
 WINDOWS = {"early": (0, 6.5e-6), "before_first": (6.5e-6, 8.5e-6), "first": (8.5e-6, 10.5e-6),
            "between": (10.5e-6, 15.5e-6), "before_second": (15.5e-6, 17.5e-6), "second": (17.5e-6, 19.5e-6)}
-CURRENTS = {"early": 9e-6, "before_first": 9.8e-6, "first": 10e-6,
-            "between": 11e-6, "before_second": 12.3e-6, "second": 12e-6}
+CURRENTS = {"early": 9e-6, "before_first": 9.96e-6, "first": 10e-6,
+            "between": 11e-6, "before_second": 12.036e-6, "second": 12e-6}
+SWAPPED = dict(CURRENTS, before_first=11.96e-6, first=12e-6, before_second=10.03e-6, second=10e-6)
 
 # A rising clock edge starts each period. Branch A's packet is a 100 ns
 # trapezoid from 20 ns after it, branch B's a 200 ns ramp from 100 ns after
@@ -121,8 +122,8 @@ def test_known_figures(tmp_path):
     assert figures["pin_1000_uw"] == pytest.approx(30.0, rel=1e-3)
     assert figures["rout_kohm"] == pytest.approx(77.5, rel=2e-3)
     assert figures["voc_v"] == pytest.approx(1.93, rel=2e-3)
-    assert figures["drift_1155_pct"] == pytest.approx(2.0, abs=0.02)
-    assert figures["drift_1000_pct"] == pytest.approx(-2.5, abs=0.02)
+    assert figures["drift_1155_pct"] == pytest.approx(0.4, abs=0.02)
+    assert figures["drift_1000_pct"] == pytest.approx(-0.3, abs=0.02)
     assert figures["packet_b_ns"] == pytest.approx(packet_b_ns(), abs=0.5)
     assert figures["packet_b_ns"] == pytest.approx(248.3, abs=0.5)    # branch A's packet would give 80
 
@@ -134,15 +135,13 @@ def test_voc_lies_on_the_line_through_both_levels(tmp_path):
 
 
 def test_rout_sign_follows_the_currents(tmp_path):
-    swapped = dict(CURRENTS, first=12e-6, second=10e-6)
-    figures = figures_of(tmp_path, deck(currents=swapped))
+    figures = figures_of(tmp_path, deck(currents=SWAPPED))
     assert figures["rout_kohm"] == pytest.approx(-77.5, rel=2e-3)
     assert figures["voc_v"] == pytest.approx(1.155 - 12e-6 * 77.5e3, abs=2e-3)
 
 
 def test_levels_in_the_other_order(tmp_path):
-    swapped = dict(CURRENTS, first=12e-6, second=10e-6)
-    figures = figures_of(tmp_path, deck(currents=swapped, levels=LEVELS[::-1]))
+    figures = figures_of(tmp_path, deck(currents=SWAPPED, levels=LEVELS[::-1]))
     assert figures["rout_kohm"] == pytest.approx(77.5, rel=2e-3)
     assert figures["voc_v"] == pytest.approx(1.93, rel=2e-3)
 
@@ -153,7 +152,10 @@ BAD_INPUTS = {
     "first_window_before_the_run": {"run": RUN.replace("19.5u 0", "19.5u 7u")},
     "no_packet_b": {"packet_b": 0.0},
     "packet_b_reversed": {"packet_b": -1.0},
-    "equal_currents": {"currents": dict(CURRENTS, first=11e-6, second=11e-6)},
+    "equal_currents": {"currents": dict(CURRENTS, before_first=11e-6, first=11e-6, before_second=11e-6,
+                                        second=11e-6)},
+    "unsettled_first_level": {"currents": dict(CURRENTS, before_first=9.8e-6)},
+    "unsettled_second_level": {"currents": dict(CURRENTS, before_second=12.3e-6)},
     "no_output_current": {"currents": dict.fromkeys(CURRENTS, 0.0)},
     "no_held_source": {"held": "vheld"},
     "no_cell_voltage": {"cell_voltage": False},

@@ -21,10 +21,20 @@ def burst_clock(time, starts, pulses, swing=0.55):
     return clock
 
 
-def write(path, time, vout, clock, power_in, power_out):
+def write(path, time, vout, clock, power_in, power_out, tap=None, blocks=None):
+    """A wrdata file of the regulation bench; tap and the block powers are optional columns."""
+    columns = list(regulation.COLUMNS)
+    values = [time, vout, clock, power_in, power_out]
+    if tap is not None:
+        columns.append(regulation.TAP)
+        values.append(tap)
+    for name, power in (blocks or {}).items():
+        # each block's meter holds its energy, one volt a nanojoule
+        columns.append(regulation.BLOCK_ENERGIES[name])
+        values.append(power * time / regulation.ENERGY_SCALE)
     with open(path, "w") as file:
-        file.write(" ".join(regulation.COLUMNS) + "\n")
-        for row in zip(time, vout, clock, power_in, power_out):
+        file.write(" ".join(columns) + "\n")
+        for row in zip(*values):
             file.write(" ".join(f"{value:.9g}" for value in row) + "\n")
 
 
@@ -114,15 +124,87 @@ def test_bad_input_fails(case, capsys):
     assert "=" not in capsys.readouterr().out
 
 
-def test_after_drops_the_settling(sawtooth, capsys):
+# SETTLED START AND BLOCK POWERS
+
+BLOCK_POWERS = {name: 1e-7 * (index + 1) for index, name in enumerate(regulation.BLOCK_POWERS)}
+
+
+def settled(tmp_path, offset, ratio=0.5, blocks=BLOCK_POWERS):
+    """The sawtooth from a held start at 1.2 V, with the tap offset from
+    ratio times vout by a known amount from the first burst on."""
+    time = np.arange(0, 30e-6 + STEP / 2, STEP)
+    starts = [2e-6, 8e-6, 14e-6, 20e-6, 26e-6]
+    phase = np.mod(time - 2e-6, 6e-6) / 6e-6
+    vout = 1.23 - 0.06 * phase
+    vout[time < 2e-6] = 1.2
+    tap = ratio * vout + np.where(time >= 2e-6, offset, 0.0)
+    clock = burst_clock(time, starts, pulses=2)
+    path = tmp_path / "regulation.txt"
+    write(path, time, vout, clock, np.full_like(time, 10e-6), np.full_like(time, 4.8e-6), tap, blocks)
+    return path
+
+
+@pytest.mark.parametrize("offset", [0.1e-3, -0.3e-3])
+def test_tap_error_is_the_offset_from_the_dc_share(tmp_path, offset):
+    waves = regulation.read_waveforms(settled(tmp_path, offset), regulation.REGULATION_COLUMNS)
+    result = regulation.regulation_figures(waves, 1e-6)
+    assert result["divider_ratio"] == pytest.approx(0.5)
+    assert result["tap_error_mv"] == pytest.approx(1e3 * offset, abs=1e-3)
+    assert result["vout_mean_v"] == pytest.approx(1.2, abs=0.5e-3)
+
+
+def test_tap_error_spans_whole_cycles_from_the_window(tmp_path):
+    """The cycles from 2 us span 12 us to the burst at 14 us. A tap 0.4 mV
+    off from 2 to 8 us reads 0.2 mV there; from 7 us the cycles run from 8
+    to 20 us and read nothing."""
+    path = settled(tmp_path, 0.0)
+    waves = regulation.read_waveforms(path, regulation.REGULATION_COLUMNS)
+    time = waves["time"]
+    waves[regulation.TAP] = waves[regulation.TAP] + np.where((time >= 2e-6) & (time < 8e-6), 0.4e-3, 0.0)
+    assert regulation.regulation_figures(waves, 1e-6)["tap_error_mv"] == pytest.approx(0.2, abs=2e-3)
+    assert regulation.regulation_figures(waves, 7e-6)["tap_error_mv"] == pytest.approx(0.0, abs=2e-3)
+
+
+def test_tap_error_needs_its_span(tmp_path):
+    waves = regulation.read_waveforms(settled(tmp_path, 0.0), regulation.REGULATION_COLUMNS)
+    with pytest.raises(regulation.FigureError, match="spanning"):
+        regulation.tap_error(regulation.after(waves, 17e-6), 17e-6, 0.5)
+
+
+def test_block_powers_are_window_means(tmp_path):
+    waves = regulation.read_waveforms(settled(tmp_path, 0.0), regulation.REGULATION_COLUMNS)
+    result = regulation.regulation_figures(waves, 1e-6)
+    for name, power in BLOCK_POWERS.items():
+        assert result[f"{name}_uw"] == pytest.approx(1e6 * power, rel=1e-6)
+
+
+def test_window_opens_at_its_start(tmp_path, capsys):
     """From 9 us the window runs from the burst at 14 us to the one at 26 us."""
-    assert regulation.main([str(sawtooth), "--after", "9e-6"]) == 0
+    assert regulation.main([str(settled(tmp_path, 0.0)), "--window", "9e-6"]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["window_us"]) == pytest.approx(12.0, abs=0.01)
     assert int(printed["bursts"]) == 2
     assert float(printed["vout_mean_v"]) == pytest.approx(1.2, abs=0.5e-3)
+    assert float(printed["p_vout_pump_uw"]) == pytest.approx(0.8, rel=1e-3)
 
 
-def test_after_the_data_fails(sawtooth, capsys):
-    assert regulation.main([str(sawtooth), "--after", "40e-6"]) == 1
+def test_start_without_a_held_operating_point_fails(tmp_path):
+    waves = regulation.read_waveforms(settled(tmp_path, 0.0), regulation.REGULATION_COLUMNS)
+    later = regulation.after(waves, 0.5e-6)
+    with pytest.raises(regulation.FigureError, match="operating point"):
+        regulation.regulation_figures(later, 1e-6)
+    waves["v(vout)"][0] = 0.0
+    with pytest.raises(regulation.FigureError, match="not held"):
+        regulation.regulation_figures(waves, 1e-6)
+
+
+def test_missing_block_power_fails(tmp_path, capsys):
+    blocks = dict(BLOCK_POWERS)
+    del blocks["p_vin_pump"]
+    assert regulation.main([str(settled(tmp_path, 0.0, blocks=blocks))]) == 1
+    assert "=" not in capsys.readouterr().out
+
+
+def test_window_after_the_data_fails(tmp_path, capsys):
+    assert regulation.main([str(settled(tmp_path, 0.0)), "--window", "40e-6"]) == 1
     assert "=" not in capsys.readouterr().out
