@@ -56,14 +56,6 @@ xmain_odd odd main_odd vin vss tsk_drivers_main_odd
 xmain_even even main_even vin vss tsk_drivers_main_even
 xboost_x x boost_x_in boost_x_out vin vout vss tsk_drivers_boost
 xboost_y y boost_y_in boost_y_out vin vout vss tsk_drivers_boost
-
-* wiring to the pump
-xwire_odd main_odd vss cparasitic c=50f
-xwire_even main_even vss cparasitic c=30f
-xwire_x_in boost_x_in vss cparasitic c=10f
-xwire_y_in boost_y_in vss cparasitic c=10f
-xwire_x_out boost_x_out vss cparasitic c=10f
-xwire_y_out boost_y_out vss cparasitic c=10f
 .ends tsk_drivers_branch
 
 * DRIVERS
