@@ -52,40 +52,59 @@ if run_end < 5.6u - 1n
 end
 meas tran vin_level avg v(vin) from=4.5u to=5.5u
 let low = 0.1 * vin_level
+let half = 0.5 * vin_level
 let high = 0.9 * vin_level
 
 * PHASES
-* Each plate edge is searched for from the time its phase passes 10 % of vin
-* on the same edge, before the plate can move. A plate that sags through a
-* level later in the half period, as the boost opens a transfer, is then not
-* taken for an edge.
-meas tran a_odd_rise when v(a_odd)=$&low rise=1 from=4.5u to=5.5u
-meas tran a_odd_fall when v(a_odd)=$&high fall=1 from=4.5u to=5.5u
-meas tran b_odd_rise when v(b_odd)=$&low rise=1 from=4.5u to=5.5u
-meas tran b_odd_fall when v(b_odd)=$&high fall=1 from=4.5u to=5.5u
-meas tran a_even_rise when v(a_even)=$&low rise=1 from=4.5u to=5.5u
-meas tran a_even_fall when v(a_even)=$&high fall=1 from=4.5u to=5.5u
-meas tran b_even_rise when v(b_even)=$&low rise=1 from=4.5u to=5.5u
-meas tran b_even_fall when v(b_even)=$&high fall=1 from=4.5u to=5.5u
+* The time each phase crosses half of vin in the judged period, each way
+meas tran a_odd_rise when v(a_odd)=$&half rise=1 from=4.5u to=5.5u
+meas tran a_odd_fall when v(a_odd)=$&half fall=1 from=4.5u to=5.5u
+meas tran b_odd_rise when v(b_odd)=$&half rise=1 from=4.5u to=5.5u
+meas tran b_odd_fall when v(b_odd)=$&half fall=1 from=4.5u to=5.5u
+meas tran a_even_rise when v(a_even)=$&half rise=1 from=4.5u to=5.5u
+meas tran a_even_fall when v(a_even)=$&half fall=1 from=4.5u to=5.5u
+meas tran b_even_rise when v(b_even)=$&half rise=1 from=4.5u to=5.5u
+meas tran b_even_fall when v(b_even)=$&half fall=1 from=4.5u to=5.5u
 
 * PLATE EDGES
-* 10 to 90 % of vin, rising and falling
-meas tran a_odd_plate_rise trig v(a_main_odd) val=$&low rise=1 td=$&a_odd_rise
-+ targ v(a_main_odd) val=$&high rise=1 td=$&a_odd_rise
-meas tran a_odd_plate_fall trig v(a_main_odd) val=$&high fall=1 td=$&a_odd_fall
-+ targ v(a_main_odd) val=$&low fall=1 td=$&a_odd_fall
-meas tran b_odd_plate_rise trig v(b_main_odd) val=$&low rise=1 td=$&b_odd_rise
-+ targ v(b_main_odd) val=$&high rise=1 td=$&b_odd_rise
-meas tran b_odd_plate_fall trig v(b_main_odd) val=$&high fall=1 td=$&b_odd_fall
-+ targ v(b_main_odd) val=$&low fall=1 td=$&b_odd_fall
-meas tran a_even_plate_rise trig v(a_main_even) val=$&low rise=1 td=$&a_even_rise
-+ targ v(a_main_even) val=$&high rise=1 td=$&a_even_rise
-meas tran a_even_plate_fall trig v(a_main_even) val=$&high fall=1 td=$&a_even_fall
-+ targ v(a_main_even) val=$&low fall=1 td=$&a_even_fall
-meas tran b_even_plate_rise trig v(b_main_even) val=$&low rise=1 td=$&b_even_rise
-+ targ v(b_main_even) val=$&high rise=1 td=$&b_even_rise
-meas tran b_even_plate_fall trig v(b_main_even) val=$&high fall=1 td=$&b_even_fall
-+ targ v(b_main_even) val=$&low fall=1 td=$&b_even_fall
+* A plate's edge is its first crossing of half of vin after its phase's, the
+* same way. It runs from the last crossing of 10 % of vin before that to the
+* first of 90 % after it, or from 90 % to 10 % on a falling edge. A plate that
+* sags or bumps through a level between edges, as a boost opens a transfer,
+* then starts no edge.
+meas tran a_odd_up when v(a_main_odd)=$&half rise=1 td=$&a_odd_rise
+meas tran a_odd_up_start when v(a_main_odd)=$&low rise=last from=4.5u to=$&a_odd_up
+meas tran a_odd_up_end when v(a_main_odd)=$&high rise=1 td=$&a_odd_up
+meas tran a_odd_down when v(a_main_odd)=$&half fall=1 td=$&a_odd_fall
+meas tran a_odd_down_start when v(a_main_odd)=$&high fall=last from=4.5u to=$&a_odd_down
+meas tran a_odd_down_end when v(a_main_odd)=$&low fall=1 td=$&a_odd_down
+meas tran b_odd_up when v(b_main_odd)=$&half rise=1 td=$&b_odd_rise
+meas tran b_odd_up_start when v(b_main_odd)=$&low rise=last from=4.5u to=$&b_odd_up
+meas tran b_odd_up_end when v(b_main_odd)=$&high rise=1 td=$&b_odd_up
+meas tran b_odd_down when v(b_main_odd)=$&half fall=1 td=$&b_odd_fall
+meas tran b_odd_down_start when v(b_main_odd)=$&high fall=last from=4.5u to=$&b_odd_down
+meas tran b_odd_down_end when v(b_main_odd)=$&low fall=1 td=$&b_odd_down
+meas tran a_even_up when v(a_main_even)=$&half rise=1 td=$&a_even_rise
+meas tran a_even_up_start when v(a_main_even)=$&low rise=last from=4.5u to=$&a_even_up
+meas tran a_even_up_end when v(a_main_even)=$&high rise=1 td=$&a_even_up
+meas tran a_even_down when v(a_main_even)=$&half fall=1 td=$&a_even_fall
+meas tran a_even_down_start when v(a_main_even)=$&high fall=last from=4.5u to=$&a_even_down
+meas tran a_even_down_end when v(a_main_even)=$&low fall=1 td=$&a_even_down
+meas tran b_even_up when v(b_main_even)=$&half rise=1 td=$&b_even_rise
+meas tran b_even_up_start when v(b_main_even)=$&low rise=last from=4.5u to=$&b_even_up
+meas tran b_even_up_end when v(b_main_even)=$&high rise=1 td=$&b_even_up
+meas tran b_even_down when v(b_main_even)=$&half fall=1 td=$&b_even_fall
+meas tran b_even_down_start when v(b_main_even)=$&high fall=last from=4.5u to=$&b_even_down
+meas tran b_even_down_end when v(b_main_even)=$&low fall=1 td=$&b_even_down
+
+let a_odd_plate_rise = a_odd_up_end - a_odd_up_start
+let a_odd_plate_fall = a_odd_down_end - a_odd_down_start
+let b_odd_plate_rise = b_odd_up_end - b_odd_up_start
+let b_odd_plate_fall = b_odd_down_end - b_odd_down_start
+let a_even_plate_rise = a_even_up_end - a_even_up_start
+let a_even_plate_fall = a_even_down_end - a_even_down_start
+let b_even_plate_rise = b_even_up_end - b_even_up_start
+let b_even_plate_fall = b_even_down_end - b_even_down_start
 
 * CHECKS
 * A failed measure leaves no vector, and ngspice goes on, so every edge must
