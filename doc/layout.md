@@ -1,13 +1,14 @@
 # Layout
 
-The comparator and the divider are drawn in Magic, each by one script in layout/ that places the kit's own device generators and wires them on straight tracks. The pump, the clock generator and the drivers are not drawn yet. `make layout` builds build/layout/CELL.gds. layout/finish_gds.py then adds the nSD and EXTBlock layers that Magic leaves out of rhigh, which the kit's DRC and LVS need. Both scripts read the device sizes from the block's schematic, so a size changed in ip/ reaches the layout at the next build.
+The comparator, the divider and the drivers are drawn in Magic, each by one script in layout/ that places the kit's own device generators and wires them on straight tracks. The pump and the clock generator are not drawn yet. `make layout` builds build/layout/CELL.gds. layout/finish_gds.py then adds the nSD and EXTBlock layers that Magic leaves out of rhigh, which the kit's DRC and LVS need. Each script reads the device sizes from the block's schematic, so a size changed in ip/ reaches the layout at the next build.
 
 | Cell | Size, um | Area, um2 | Picture |
 |---|---|---|---|
 | tsk_divider | 125 by 173 | 21,744 | doc/layout_tsk_divider.png |
 | tsk_comparator | 84.6 by 197.9 | 16,736 | doc/layout_tsk_comparator.png |
+| tsk_drivers | 146.7 by 71.9 | 10,548 | doc/layout_tsk_drivers.png |
 
-The areas are the figures CELL.area_um2 of `signoff run signoff/tsk_divider.toml` and `signoff run signoff/tsk_comparator.toml`. The pictures are generated from the built GDS by `make layout-png` (layout/render.py).
+The areas are the figures CELL.area_um2 of `signoff run signoff/tsk_divider.toml`, `signoff run signoff/tsk_comparator.toml` and `signoff run -j 2 signoff/tsk_drivers.toml`. The pictures are generated from the built GDS by `make layout-png` (layout/render.py).
 
 ## Divider
 
@@ -25,14 +26,100 @@ The 4 pF on vref is four MIM units at the bottom of the cell, with the 750 um ra
 
 Every routed net carries a label in the top cell, so benches probe the extracted netlist by the schematic's names. The cell is 84.6 um by 197.9 um, 16,736 um2 (tsk_comparator.area_um2 of `signoff run signoff/tsk_comparator.toml`). The early reset made it 3.6 um taller, from 16,431 um2, an area growth of 305 um2 or 1.9 %.
 
+## Drivers
+
+The drivers lie between the clock generator below and the pump above. Each driver is a column. Branch A's four columns run from the left edge to the cell's vertical axis: the odd main driver, the even main driver, and the x and y boost drivers. Branch B is the mirror image of branch A about the axis. Five rows cross all columns, from the phase inputs at the bottom to the plates at the top:
+
+| Row | Devices | n-well |
+|---|---|---|
+| logic_n | NMOS of the boost drivers' phase inverters and NAND gates | none |
+| logic_p | PMOS of the same gates | vin |
+| drive_n | NMOS of the main drivers and the vin plate drivers, the level shifters' pull-downs, NMOS of the vout plate drivers | none |
+| shift_p | the level shifters' loads and the vout plate drivers' PMOS | vout |
+| drive_p | PMOS of the main drivers and the vin plate drivers | vin |
+
+The wiring follows the comparator's: Metal2 stubs rise from sources, drains and guard rings to Metal3 tracks above each row and fall from gates to tracks below it, and Metal4 trunks join the rows. Every device has its own guard ring.
+
+- The multi-finger devices use the generator's fingers, with their gates joined by the generator: 20 and 10 fingers of 8 um for the main PMOS, 6 and 3 of 5 um for the main NMOS, and 2 for the odd driver's first PMOS. Every source and drain strip rises to its track.
+- The last stages get wide straps. In the channels above drive_n and drive_p the vss and vin tracks and the main plates are 1.5 um wide. vin and vss have trunks of 2.1 um at both side edges, and vout one of 1.5 um on the axis. The main plates keep 1.5 um on their trunks and to their pins.
+- The twelve plate outputs leave on Metal4 at the top edge, in the pump's port order from a_main_odd at the left to b_boost_y_out at the right, at a pitch of about 12 um. vout leaves at the top edge on the axis.
+- The eight phase inputs leave on their trunks at the bottom edge, branch B's mirrored.
+- vin and vss are labelled on the left trunks. The right trunks are the same nets, joined to the left ones by every supply track.
+
+### Mirroring
+
+A mirror image reverses the order of branch B's outputs along the top edge. We keep the pump's port order with a pin channel above drive_p, which carries each output from its trunk to its pin. Everything below the pin channel, devices, tracks and trunks, is mirrored about the axis. In the pin channel branch B's outputs cross each other, and b_main_odd runs about 50 um from its trunk over B's odd driver at the right to its pin beside the axis. Branch B's plates therefore carry more wiring than branch A's (table below).
+
+### N-wells
+
+Each PMOS row has one n-well. The vout well of shift_p holds only the level shifters' loads and the vout plate drivers' PMOS, so no vin PMOS shares it. It lies 4.8 um below the vin well of drive_p and 20 um above the vin well of logic_p, against the 1.8 um that the kit's deck asks between n-wells of different nets.
+
+### Level shifters
+
+shifted, shifted_bar, set_gate and reset_gate are held only weakly between edges. The script lets no net but a supply run on a track or trunk slot beside one of them. In the extracted netlist the largest coupling between a shifter's own nodes is 1.27 fF, from shifted to shifted_bar. The largest to a plate are 0.94 fF from shifted_bar to the vout plate that it drives and 0.83 fF from shifted to the vin plate of the same phase.
+
+The bench prints how far these nodes pass their rails in the judged period, with vout held at 1.155 V:
+
+| Nodes | Rail | Extracted, most past the rail, mV | Schematic, mV |
+|---|---|---|---|
+| shifted, shifted_bar | vout | 12.8 (tt) | 22.7 (fast_hot) |
+| shifted, shifted_bar | vss | 5.9 (fast_hot) | 4.2 (fast_hot) |
+| set_gate, reset_gate | vin | 32.1 (slow_cold) | 31.0 (tt) |
+| set_gate, reset_gate | vss | 30.9 (tt) | 34.8 (tt) |
+
+The extracted column comes from `signoff run -j 2 signoff/tsk_drivers.toml` and the schematic column from `signoff sim signoff/tsk_drivers.toml drivers_edge --corner tt,slow_cold,fast_hot --schematic -j 2`. At no corner does the extracted wiring add more than 1.7 mV to one of these figures, and it lowers most of them.
+
+### Size and wiring
+
+The cell is 146.7 um by 71.9 um, 10,548 um2 (tsk_drivers.area_um2), and its extracted wiring is 608.9 fF (tsk_drivers.wiring_fF), both from `signoff run -j 2 signoff/tsk_drivers.toml`.
+
+The schematic carried estimated wire loads to vss on the plates: 50 fF on each odd main plate, 30 fF on each even main plate and 10 fF on each boost plate. We removed them, because the extracted netlist now carries the cell's own wiring. The wiring from the pins to the pump's plates belongs to the top level and is in neither figure. The extracted figure of a net below is all its wiring capacitance, to vss and to other nets, from the same run.
+
+| Net | Estimate, fF | Branch A, fF | Branch B, fF |
+|---|---|---|---|
+| main_odd | 50 | 55.7 | 65.9 |
+| main_even | 30 | 37.0 | 43.2 |
+| boost_x_in | 10 | 10.7 | 9.8 |
+| boost_y_in | 10 | 11.3 | 18.1 |
+| boost_x_out | 10 | 7.1 | 10.7 |
+| boost_y_out | 10 | 5.9 | 19.9 |
+| shifted | none | 6.8 | 6.8 |
+| shifted_bar | none | 10.1 to 10.2 | 10.1 to 10.2 |
+| set_gate | none | 9.8 | 9.8 |
+| reset_gate | none | 10.1 | 10.1 |
+
+The level shifters' nodes are the same in both branches, because they lie below the pin channel. B's extra plate wiring is the pin channel's. It adds up to 14 fF to a vout boost plate, which drives 76 fF of boost capacitors.
+
+### Plate edge
+
+signoff/tsk_drivers.toml judges the extracted drivers in benches/drivers_edge.sp. The clock generator's schematic makes the phases from the fixtures' clock source on pclk, the pump's schematic is the load, the fixtures' cell source feeds vin, and vout is held at 1.155 V through 10 Ohm. The bench judges the period from the rising clock edge at 4.5 us, when the pump has settled, and prints every edge of the odd and even main plates of both branches. The row takes the slowest odd one.
+
+| Corner | Odd plate, extracted, ns | Odd plate, schematic, ns | Even plate, extracted, ns |
+|---|---|---|---|
+| tt | 1.30 | 1.23 | 1.45 |
+| slow_cold | 5.01 | 4.77 | 5.90 |
+| fast_hot | 0.63 | 0.59 | 0.62 |
+
+The extracted figures come from `signoff run -j 2 signoff/tsk_drivers.toml` and the schematic ones from the `signoff sim` run above. The limit is 16 ns, the clock generator's shortest delay step, at fast_hot. At the plates the closest main and boost edges, each taken at half its swing, are 11.1 ns apart at fast_hot, 21.3 ns at tt and 40.9 ns at slow_cold (gap_boost_plates_ns of `signoff sim crossings/tayskip_crossings.toml clockgen --corner tt,slow_cold,fast_hot -j 2`, all schematics). An edge of 16 ns spends about 8 ns from half its swing to 90 %, so at every corner the main plate is past 90 % before the boost plate is halfway.
+
+The edge is short because the stage capacitors' top plates float until the boost opens, so it drives only the bottom plates and the wiring. The transfer that follows pulls a high plate down for some tens of nanoseconds (Crossings, section Findings, on the main plates with slow PMOS at 0 C). That is the work for which the architecture gives the last stage about 40 ns into 31 pF, and this row does not judge it.
+
+### Design failures
+
+- Mirror against port order. A branch B drawn as the mirror image of branch A put its outputs along the top edge in the reverse of the pump's port order. The pin channel restores the order, at the cost of B's longer plate wiring above.
+- A bump taken for an edge. The bench first searched each plate edge from the time its phase passed 10 % of vin and took the next crossings of 10 % and 90 %. On the schematic at fast_hot the odd phase of branch B bumped back above 10 % of vin just after it fell, and the low plate then passed 10 % as the boost opened a transfer, so one edge came out as 490 ns. Each edge is now anchored at the plate's first crossing of half of vin after its phase's, and runs from the last crossing of 10 % before it to the first of 90 % after it (the reverse when falling).
+- Probes through a loop variable. The bench's first probes of the level shifters' nodes were built from a loop variable, and found no vectors in the extracted netlist, because signoff renames probes to the flat names where they are written out. The probes are now written out in full.
+- The first build passed the kit's DRC and matched in LVS, so neither needed a change.
+
 ## Sign-off
 
-Each drawn block has a configuration of kind analog in signoff/, which runs the kit's KLayout DRC, netgen LVS and one row on the extracted block at tt, slow_cold and fast_hot. signoff/tayskip.toml gives both layouts, so every whole-circuit run simulates their extracted netlists.
+Each drawn block has a configuration of kind analog in signoff/, which runs the kit's KLayout DRC, netgen LVS and one row on the extracted block at tt, slow_cold and fast_hot. signoff/tayskip.toml gives the comparator's and the divider's layouts, so every whole-circuit run simulates their extracted netlists. It does not give the drivers' layout yet, so the whole-circuit runs still simulate the drivers' schematic, which no longer carries the estimated wire loads.
 
 | Configuration | Row | Limit |
 |---|---|---|
 | signoff/tsk_divider.toml | divider_resistance, resistance from vout to vss | at least 10 MOhm |
 | signoff/tsk_comparator.toml | decision_time, strobe to latched decision with 10 mV at vdiv | at most 100 ns |
+| signoff/tsk_drivers.toml | plate_edge, slowest 10 to 90 % edge of the odd main plate into the pump | at most 16 ns |
 
 The planted layout fault tests/faults/divider_trim_links_swapped.patch swaps the two links from the main row to the trim segment, which moves the tap by 21 trim units and the threshold by about 60 mV. LVS catches it, because the merged resistance from vout to vdiv falls by 5 %. A tap moved by up to four trim units changes that resistance by less than the 1 % that LVS allows, and only the whole-circuit mean would show it.
 
