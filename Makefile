@@ -20,7 +20,7 @@ build/ip/tayskip.spice: ip/tayskip.sch $(wildcard ip/*.sym)
 # Each cell's Magic script writes build/layout/CELL.gds, which the finishing
 # script completes for the kit's DRC and LVS. Paths stay relative, because
 # planted faults build in a copy of the project.
-LAYOUT_CELLS := tsk_divider tsk_comparator
+LAYOUT_CELLS := tsk_divider tsk_comparator tsk_pump
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
@@ -33,6 +33,34 @@ build/layout/%.gds: layout/%.tcl ip/%.sp layout/finish_gds.py
 	  < /dev/null > build/layout/$*.magic.log 2>&1
 	test -s build/layout/$*.magic.gds || { cat build/layout/$*.magic.log; exit 1; }
 	$(PYTHON_EXE) layout/finish_gds.py build/layout/$*.magic.gds $@
+
+# The pump's GDS also gets the recognition layers of the kit's isolbox, which
+# Magic does not draw.
+build/layout/tsk_pump.gds: layout/tsk_pump.tcl ip/tsk_pump.sp layout/finish_gds.py layout/isolbox.py
+	mkdir -p build/layout
+	rm -f $@ build/layout/tsk_pump.magic.gds build/layout/tsk_pump.finished.gds
+	LAYOUT_GDS=build/layout/tsk_pump.magic.gds magic -dnull -noconsole -rcfile $(MAGICRC) $< \
+	  < /dev/null > build/layout/tsk_pump.magic.log 2>&1
+	test -s build/layout/tsk_pump.magic.gds || { cat build/layout/tsk_pump.magic.log; exit 1; }
+	$(PYTHON_EXE) layout/finish_gds.py build/layout/tsk_pump.magic.gds build/layout/tsk_pump.finished.gds
+	$(PYTHON_EXE) layout/isolbox.py mark build/layout/tsk_pump.finished.gds $@
+
+# PUMP NETLIST
+# Magic's extraction of the built pump with the kit's isolbox junctions
+# added, which signoff/tsk_pump.toml signs off on in place of Magic's own.
+PUMP_EXTRACT := build/layout/tsk_pump_extract
+
+layout: build/layout/tsk_pump.spice
+
+build/layout/tsk_pump.spice: build/layout/tsk_pump.gds layout/tsk_pump_extract.tcl layout/isolbox.py ip/tsk_pump.sp
+	rm -rf $(PUMP_EXTRACT) $@
+	mkdir -p $(PUMP_EXTRACT)
+	LAYOUT_GDS=build/layout/tsk_pump.gds EXTRACT_DIR=$(PUMP_EXTRACT) magic -dnull -noconsole -rcfile $(MAGICRC) \
+	  layout/tsk_pump_extract.tcl < /dev/null > $(PUMP_EXTRACT)/magic.log 2>&1
+	test -s $(PUMP_EXTRACT)/tsk_pump_flat.spice || { cat $(PUMP_EXTRACT)/magic.log; exit 1; }
+	python3 layout/isolbox.py netlist --schematic ip/tsk_pump.sp --cell tsk_pump \
+	  --spice $(PUMP_EXTRACT)/tsk_pump_flat.spice --ext $(PUMP_EXTRACT)/tsk_pump_flat.ext \
+	  --wells $(PUMP_EXTRACT)/tsk_pump_wells.txt --out $@
 
 # A picture of each built layout, committed in doc/
 layout-png: layout
