@@ -415,14 +415,17 @@ def worst_oxide(devices, names, time, data, start, stop):
 
 def well_pairs(names):
     """Return (switch, p-well, deep n-well) for every pair of nodes named
-    SWITCH.well and SWITCH.isolation."""
+    SWITCH.well and SWITCH.isolation. In a flat extracted netlist the
+    schematic's x1/well is x1_well, so SWITCH_well and SWITCH_isolation
+    pair too."""
     known = set(names)
     pairs = []
     for name in names:
-        if name.endswith(".well"):
-            switch = name[:-len(".well")]
-            if switch + ".isolation" in known:
-                pairs.append((switch, name, switch + ".isolation"))
+        for separator in (".", "_"):
+            if name.endswith(separator + "well"):
+                switch = name[:-len(separator + "well")]
+                if switch + separator + "isolation" in known:
+                    pairs.append((switch, name, switch + separator + "isolation"))
     return sorted(pairs)
 
 

@@ -65,8 +65,8 @@ proc label_point {text} {
 }
 
 # NETLIST
-# Sizes and switch nets come from the schematic, so a size changed there
-# reaches the layout at the next build.
+# Every size comes from the schematic, so a size changed there reaches the
+# layout at the next build.
 set handle [open $netlist]
 set text [string map {"\n+" " "} [read $handle]]
 close $handle
@@ -86,10 +86,7 @@ foreach line [split $text "\n"] {
     regexp {\sw=(\S+)} $line -> w
     regexp {\sl=(\S+)} $line -> l
     switch -glob -- "$part $model" {
-        "tsk_pump_switch sg13_lv_*" {
-            lassign [lrange $words 1 4] drain gate source body
-            set mos($name) [list $model [to_um $w] [to_um $l] $drain $gate $source $body]
-        }
+        "tsk_pump_switch sg13_lv_*" {set mos($name) [list $model [to_um $w] [to_um $l]]}
         "tsk_pump_switch cap_cmim" {set boost($name) [list [to_um $w] [to_um $l]]}
         "tsk_pump_switch isolbox" {set isolbox [list [to_um $w] [to_um $l]]}
         "tsk_pump_branch cap_cmim" {
@@ -185,8 +182,8 @@ capacitor_cell tsk_pump_output $output_side $output_columns [expr {[llength $out
 # Drawn once for branch A, with the stage nodes to its left and the boost
 # trunks to its right; branch B places it mirrored. The origin is the deep
 # n-well's lower left corner. The twins stand side by side at the top of the
-# p-well, the clamps under their gates and the p-well selectors beside them;
-# the deep n-well selectors sit in an n-well that joins the ring on the right.
+# p-well, the clamps under their gates and the p-well selectors beside them.
+# The deep n-well selectors sit in their own n-well right of the ring.
 load tsk_pump_switch
 
 proc half {name key} {
@@ -301,7 +298,7 @@ set clamp_low [expr {$row2_bottom - $pitch}]
 set receive_low [expr {$row2_bottom - 2 * $pitch}]
 set send_low [expr {$row2_bottom - 3 * $pitch}]
 
-set send_trunk -1.9
+set send_trunk -1.9       ;# Metal4 trunks left of the ring
 set receive_trunk -1.3
 set clamp_trunk [expr {$x_iso_receive + [half xisolation_receive half_width] + 0.6}]
 
@@ -526,25 +523,25 @@ foreach side {-1 1} branch {a b} {
 # Metal4 from the bottom edge to the last switch that each serves. Each
 # capacitor's Metal5 tab runs on over the trunks to its own.
 set trunk_order {y_out x_out y_in x_in}
+foreach net $trunk_order {
+    set trunk_cell_x($net) [expr {$boost_edge + 0.4 + [lsearch $trunk_order $net] * $trunk_pitch}]
+}
 foreach side {-1 1} branch {a b} {
-    foreach net $trunk_order {
-        set index [lsearch $trunk_order $net]
-        set trunk_at($side,$net) [at_x $side [expr {$boost_edge + 0.4 + $index * $trunk_pitch}]]
-    }
     for {set k 1} {$k <= 4} {incr k} {
         set phase [expr {$k % 2 ? "y" : "x"}]
         foreach which {in out} tab_y [list $in_tab_y $out_tab_y] {
-            set x $trunk_at($side,${phase}_$which)
+            set net ${phase}_$which
             set y [expr {$switch_y($k) + $tab_y}]
-            lassign [span $side $boost_edge [expr {-$side * $x - $switch_x + 0.3}]] x1 x2
+            lassign [span $side $boost_edge [expr {$trunk_cell_x($net) + 0.3}]] x1 x2
             paint_box m5 $x1 [expr {$y - 1.0}] $x2 [expr {$y + 1.0}]
-            square via4 $x $y 0.15
-            set top_of($side,${phase}_$which) $y
+            square via4 [at_x $side $trunk_cell_x($net)] $y 0.15
+            set top_of($net) $y
         }
     }
     foreach net $trunk_order {
-        vertical m4 $trunk_at($side,$net) 0.0 [expr {$top_of($side,$net) + 0.3}] $trunk_width
-        lappend ports [list ${branch}_boost_$net m4 $trunk_at($side,$net) 0.5]
+        set x [at_x $side $trunk_cell_x($net)]
+        vertical m4 $x 0.0 [expr {$top_of($net) + 0.3}] $trunk_width
+        lappend ports [list ${branch}_boost_$net m4 $x 0.5]
     }
 }
 
@@ -567,7 +564,7 @@ foreach side {-1 1} branch {a b} {
         set low [expr {$stage_y($stage) - $strip_offset - 3.0}]
         set high [expr {$switch_y([expr {$stage + 1}]) + $send_low + 0.82}]
         set low [expr {min($low, $switch_y($stage) + $receive_pin - 0.82)}]
-        paint_box m6 {*}[lrange $strap_x 0 0] $low {*}[lrange $strap_x 1 1] $high
+        paint_box m6 [lindex $strap_x 0] $low [lindex $strap_x 1] $high
         foreach strip {-1 1} {
             set y [expr {$stage_y($stage) + $strip * $strip_offset}]
             # into the plate past the generator's 1.1 um end tab
@@ -588,7 +585,6 @@ foreach side {-1 1} branch {a b} {
     # main plates
     # The even trunk touches the middle stage's strips; the odd trunk, further
     # out, takes the outer stages by Metal5 links that pass the even one's ends.
-    set outer [at_x $side [expr {$stage_left - $switch_x}]]
     set even_x [span $side [expr {$stage_left - $switch_x - 2.0}] [expr {$stage_left - $switch_x + 0.5}]]
     set odd_x [span $side [expr {$stage_left - $switch_x - 7.0}] [expr {$stage_left - $switch_x - 3.0}]]
     set link_x [span $side [expr {$stage_left - $switch_x - 3.5}] [expr {$stage_left - $switch_x + 0.5}]]
@@ -604,14 +600,16 @@ foreach side {-1 1} branch {a b} {
     lappend ports [list ${branch}_main_even m5 [expr {([lindex $even_x 0] + [lindex $even_x 1]) / 2.0}] $stage_y(2)]
 
     # clamps: receive on switches 1 to 3, the other branch's node 3 on switch 4
+    # The two output switches' lines cross under them at one height, A's on
+    # Metal3 and B's on Metal5. Mirror images would meet, so this is the one
+    # place where branch B is not branch A mirrored.
     for {set k 1} {$k <= 3} {incr k} {
         lassign [span $side $receive_trunk $clamp_trunk] x1 x2
         horizontal m4 [expr {$switch_y($k) + $cell_top}] [expr {$x1 - $wire / 2.0}] [expr {$x2 + $wire / 2.0}] $wire
     }
     set clamp_x [at_x $side $clamp_trunk]
     vertical m4 $clamp_x [expr {$cross_y - $wire / 2.0}] [expr {$switch_y(4) + $cell_bottom + 0.3}] $wire
-    set other_strap [expr {-[lindex $strap_x 0] - [lindex $strap_x 1]}]
-    set other_strap [expr {$other_strap / 2.0}]
+    set other_strap [expr {-([lindex $strap_x 0] + [lindex $strap_x 1]) / 2.0}]
     if {$side < 0} {
         horizontal m3 $cross_y [expr {$clamp_x - 0.6}] [expr {$other_strap + 0.6}] $wire
         square via3 $clamp_x $cross_y 0.15

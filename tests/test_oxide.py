@@ -287,3 +287,43 @@ def test_no_well_pair_fails(runs):
 def test_well_pair_outside_window_fails(wells):
     result = read_junctions(wells["first_listed"], "1e-6", "20e-6")
     assert_fails(result, "outside the data")
+
+
+# FLAT EXTRACTED CELL
+
+@pytest.fixture(scope="module")
+def flat(tmp_path_factory):
+    deck = (CASES / "flat.sp").read_text()
+    cells = (CASES / "flat_cells.spice").read_text()
+    first = "vwell1 xswitch1_well vss pwl(0 0 2u 0 3u 0.4 4u 0 10u 0)\nvisolation1 xswitch1_isolation vss 0.2\n"
+    assert first in cells
+    base = tmp_path_factory.mktemp("flat")
+    return {"first_listed": run_deck(base / "first_listed", deck, cells),
+            "first_last": run_deck(base / "first_last", deck,
+                                   cells.replace(first, "").replace("X0 ", first + "X0 "))}
+
+
+@pytest.mark.parametrize("order", ["first_listed", "first_last"])
+@pytest.mark.parametrize("start, stop, bias, words", [
+    ("1e-6", "10e-6", 0.2, "well worst: xdut.xswitch1 p-well at 3.000 us, of 3 deep n-wells"),
+    ("5e-6", "10e-6", 0.15, "well worst: xpair p-well at 8.000 us, of 3 deep n-wells"),
+    ("5.5e-6", "7e-6", 0.1, "well worst: xdut.xswitch2 substrate at 6.000 us, of 3 deep n-wells"),
+])
+def test_flat_and_hierarchical_well_names(flat, order, start, stop, bias, words):
+    value, worst = junction_figure(read_junctions(flat[order], start, stop))
+    assert value == pytest.approx(bias, abs=1e-4)
+    assert worst == words
+
+
+def test_flat_device_oxide(flat):
+    value, worst = figures(read(flat["first_listed"], "1e-6", "10e-6"))
+    assert value == pytest.approx(1.0, abs=1e-4)
+    assert worst == "oxide worst: xdut.x0 gate-source at 4.500 us, of 1 MOS devices"
+
+
+def test_flat_well_without_its_isolation_is_no_pair(tmp_path):
+    cells = (CASES / "flat_cells.spice").read_text().replace("xswitch1_isolation", "xswitch1_isolated")
+    folder = run_deck(tmp_path / "run", (CASES / "flat.sp").read_text(), cells)
+    value, worst = junction_figure(read_junctions(folder, "1e-6", "10e-6"))
+    assert value == pytest.approx(0.15, abs=1e-4)
+    assert worst == "well worst: xpair p-well at 8.000 us, of 2 deep n-wells"
