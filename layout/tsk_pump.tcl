@@ -180,7 +180,7 @@ capacitor_cell tsk_pump_output $output_side $output_columns [expr {[llength $out
 
 # SWITCH PAIR
 # Drawn once for branch A, with the stage nodes to its left and the boost
-# trunks to its right; branch B places it mirrored. The origin is the deep
+# trunks to its right. Branch B places it mirrored. The origin is the deep
 # n-well's lower left corner. The twins stand side by side at the top of the
 # p-well, the clamps under their gates and the p-well selectors beside them.
 # The deep n-well selectors sit in their own n-well right of the ring.
@@ -190,7 +190,7 @@ proc half {name key} {
     return [dict get $::geometry($::cell_of($name)) $key]
 }
 
-# x and y give the device's centre; a mirrored device has its drain on the right
+# At the device's centre. A mirrored device has its drain on the right.
 proc place_device {name x y {mirror 0}} {
     set cell $::cell_of($name)
     box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
@@ -389,7 +389,7 @@ getcell tsk_pump_xboost_in child 0 0
 box values [snap $cap_out_x]um [snap $cap_out_y]um [snap $cap_out_x]um [snap $cap_out_y]um
 getcell tsk_pump_xboost_out child 0 0
 
-# gate_in rises straight under its plate; gate_out runs right on Metal3
+# gate_in rises straight under its plate, and gate_out runs right on Metal3
 # to its capacitor, so the two TopMetal1 tabs keep their spacing.
 set gate_in_stack [lindex [terminal xin G] 0]
 set gate_out_stack $cap_out_x
@@ -468,7 +468,7 @@ set switch_x [expr {-1.0 - ($boost_edge + 0.4 + 3 * $trunk_pitch + $trunk_width 
 set strap_right [expr {$switch_x + $pin_x + 0.82}]
 set strap_left [expr {$strap_right - $strap}]
 
-# side -1 is branch A, side 1 branch B; x is in the switch cell's um
+# Side -1 is branch A and side 1 branch B, x in the switch cell's um.
 proc at_x {side x} {
     return [expr {-$side * ($::switch_x + $x)}]
 }
@@ -497,8 +497,8 @@ for {set stage 1} {$stage <= 3} {incr stage} {
 set strip_offset [expr {($stage_side + 1.8) / 2.0}]
 set switch_y(1) [expr {$stage_bottom - $switch_lowest - 2.0}]
 for {set k 2} {$k <= 4} {incr k} {
-    # each switch sends from the node below it; its send pad clears the
-    # upper strip of that stage by 3 um
+    # Each switch sends from the stage below it, and its send pad clears
+    # that stage's upper strip by 3 um.
     set upper [expr {$stage_y([expr {$k - 1}]) + $strip_offset + 3.0}]
     set switch_y($k) [expr {max($upper + 0.82 - $send_low, $switch_y([expr {$k - 1}]) + $switch_top - $switch_lowest + 2.0)}]
 }
@@ -583,7 +583,7 @@ foreach side {-1 1} branch {a b} {
     paint_box m6 [lindex $pad_x 0] [expr {$switch_y(4) + $receive_pin}] [lindex $pad_x 1] [expr {[lindex $vout_strap 0] + 1.0}]
 
     # main plates
-    # The even trunk touches the middle stage's strips; the odd trunk, further
+    # The even trunk touches the middle stage's strips. The odd trunk, further
     # out, takes the outer stages by Metal5 links that pass the even one's ends.
     set even_x [span $side [expr {$stage_left - $switch_x - 2.0}] [expr {$stage_left - $switch_x + 0.5}]]
     set odd_x [span $side [expr {$stage_left - $switch_x - 7.0}] [expr {$stage_left - $switch_x - 3.0}]]
