@@ -20,7 +20,7 @@ build/ip/tayskip.spice: ip/tayskip.sch $(wildcard ip/*.sym)
 # Each cell's Magic script writes build/layout/CELL.gds, which the finishing
 # script completes for the kit's DRC and LVS. Paths stay relative, because
 # planted faults build in a copy of the project.
-LAYOUT_CELLS := tsk_divider tsk_comparator
+LAYOUT_CELLS := tsk_divider tsk_comparator tsk_clockgen
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 

@@ -15,6 +15,12 @@ COLUMNS = (("time", "v(vin)", "v(vout)")
            + tuple(f"v({branch}_{phase})" for branch in BRANCHES for phase in PHASES)
            + tuple(f"v({branch}_{plate})" for branch in BRANCHES for phase in PHASES for plate in PLATES[phase]))
 
+# The order of a branch's edges after each clock edge. On a rising clock the
+# y boost falls, then the even main phase, then the odd main phase rises and
+# last the x boost. A falling clock runs the mirror sequence.
+SEQUENCES = ((("y", -1), ("even", -1), ("odd", 1), ("x", 1)),
+             (("x", -1), ("odd", -1), ("even", 1), ("y", 1)))
+
 
 # READING
 
@@ -98,6 +104,25 @@ def main_gap(first, second, period):
     return worst
 
 
+def sequence_gap(edges, period):
+    """Smallest time from an edge of a sequence to the next one, over both
+    sequences. Each edge that must follow is taken within half a period of the
+    edge before it, so one in the wrong order gives a negative gap. Each of the
+    odd, even, x and y entries lists the edges of one or more signals."""
+    worst = np.inf
+    for sequence in SEQUENCES:
+        for (first, first_direction), (second, second_direction) in zip(sequence, sequence[1:]):
+            for before in edges[first]:
+                for after in edges[second]:
+                    start = [t for t, d in before if d == first_direction]
+                    end = [t for t, d in after if d == second_direction]
+                    if len(start) != 1 or len(end) != 1:
+                        raise FigureError(f"{first} and {second} need one edge each way in the period")
+                    gap = (end[0] - start[0] + period / 2) % period - period / 2
+                    worst = min(worst, gap)
+    return worst
+
+
 def branch_gaps(edges, period):
     """Boost and main gaps of one branch. Each of its odd, even, x and y
     entries lists the edges of one or more signals."""
@@ -117,7 +142,8 @@ def figures(waves, start, stop):
     if vin <= 0 or vout <= 0:
         raise FigureError(f"vin {vin:g} V and vout {vout:g} V leave no swing to judge")
 
-    result = {"gap_boost_ns": np.inf, "gap_main_ns": np.inf,
+    result = {"gap_sequence_ns": np.inf, "gap_sequence_plates_ns": np.inf,
+              "gap_boost_ns": np.inf, "gap_main_ns": np.inf,
               "gap_boost_plates_ns": np.inf, "gap_main_plates_ns": np.inf}
     for branch in BRANCHES:
         phases, plates = {}, {}
@@ -130,6 +156,9 @@ def figures(waves, start, stop):
                 level = (vout if plate.endswith("_out") else vin) / 2
                 plates[phase].append(plate_edges(time, waves[f"v({branch}_{plate})"], level, edges,
                                                  f"{branch}_{plate}"))
+        result["gap_sequence_ns"] = min(result["gap_sequence_ns"], 1e9 * sequence_gap(phases, stop - start))
+        result["gap_sequence_plates_ns"] = min(result["gap_sequence_plates_ns"],
+                                               1e9 * sequence_gap(plates, stop - start))
         boost, main = branch_gaps(phases, stop - start)
         result["gap_boost_ns"] = min(result["gap_boost_ns"], 1e9 * boost)
         result["gap_main_ns"] = min(result["gap_main_ns"], 1e9 * main)
@@ -139,7 +168,8 @@ def figures(waves, start, stop):
     return result
 
 
-FORMATS = {"gap_boost_ns": ".2f", "gap_main_ns": ".2f",
+FORMATS = {"gap_sequence_ns": ".2f", "gap_sequence_plates_ns": ".2f",
+           "gap_boost_ns": ".2f", "gap_main_ns": ".2f",
            "gap_boost_plates_ns": ".2f", "gap_main_plates_ns": ".2f"}
 
 

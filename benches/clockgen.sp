@@ -1,5 +1,7 @@
 Tayskip clock generator phases, loaded by the drivers and the pump
 .include $ROOT/benches/fixtures.inc
+.include $ROOT/ip/tsk_drivers.sp    ; the clock generator's load, as schematics
+.include $ROOT/ip/tsk_pump.sp
 
 * SOURCES
 xcell vin 0 cell_source

@@ -7,12 +7,26 @@ xp out in vin vin sg13_lv_pmos w=2u l=0.3u
 xn out in vss vss sg13_lv_nmos w=0.5u l=0.5u
 .ends tsk_clockgen_inverter
 
+* Twice as wide, where the drawn wiring outweighs the gates that a stage
+* drives
+.subckt tsk_clockgen_wide_inverter in out vin vss
+xp out in vin vin sg13_lv_pmos w=4u l=0.3u
+xn out in vss vss sg13_lv_nmos w=1u l=0.5u
+.ends tsk_clockgen_wide_inverter
+
 .subckt tsk_clockgen_nor in1 in2 out vin vss
 xp1 middle in1 vin vin sg13_lv_pmos w=4u l=0.3u    ; two in series, so twice the inverter's width
 xp2 out in2 middle vin sg13_lv_pmos w=4u l=0.3u
 xn1 out in1 vss vss sg13_lv_nmos w=0.5u l=0.5u
 xn2 out in2 vss vss sg13_lv_nmos w=0.5u l=0.5u
 .ends tsk_clockgen_nor
+
+.subckt tsk_clockgen_wide_nor in1 in2 out vin vss
+xp1 middle in1 vin vin sg13_lv_pmos w=8u l=0.3u
+xp2 out in2 middle vin sg13_lv_pmos w=8u l=0.3u
+xn1 out in1 vss vss sg13_lv_nmos w=1u l=0.5u
+xn2 out in2 vss vss sg13_lv_nmos w=1u l=0.5u
+.ends tsk_clockgen_wide_nor
 
 .subckt tsk_clockgen_nand in1 in2 out vin vss
 xp1 out in1 vin vin sg13_lv_pmos w=2u l=0.3u
@@ -24,15 +38,16 @@ xn2 middle in2 vss vss sg13_lv_nmos w=1u l=0.5u
 * DELAY
 * An rhigh and MIM section ahead of two inverters. At 0.5 V the first
 * inverter answers the ramp late, so the transistors set more than half of
-* each step at slow_cold. The resistor is as short as the phase gaps at
-* fast_hot allow, 13 ns at the least. At 60 um they fell to 10 ns, while
-* branch B's packet at slow_cold came only 10 % sooner. Wider inverters load
-* the ramp and lengthen the step.
+* each step at slow_cold. The drawn wiring on the inverters' outputs weighs
+* as much as the gates they drive, so both inverters are wide. The resistor
+* is two halves in series, which the layout folds so that both its ends lie
+* beside the inverters.
 .subckt tsk_clockgen_delay in out vin vss
-xresistor in slow vss rhigh w=0.5u l=80u    ; 260 kOhm at tt, 340 kOhm at slow_cold
-xcapacitor slow vss cap_cmim w=6.3u l=6.3u    ; 60 fF, steps of 16 ns at fast_hot and 60 ns at slow_cold
-xfirst slow late vin vss tsk_clockgen_inverter
-xsecond late out vin vss tsk_clockgen_inverter
+xresistor1 in midpoint vss rhigh w=0.5u l=40u    ; 260 kOhm at tt and 340 kOhm at slow_cold together
+xresistor2 midpoint slow vss rhigh w=0.5u l=40u
+xcapacitor slow vss cap_cmim w=6.3u l=6.3u    ; 60 fF, steps of 17 ns at fast_hot and 59 ns at slow_cold on the schematic
+xfirst slow late vin vss tsk_clockgen_wide_inverter
+xsecond late out vin vss tsk_clockgen_wide_inverter
 .ends tsk_clockgen_delay
 
 * PHASES
@@ -43,8 +58,8 @@ xsecond late out vin vss tsk_clockgen_inverter
 .subckt tsk_clockgen_phases clock clock_late clock_late_bar main_odd main_even boost_x boost_y vin vss
 
 * main phases
-xodd clock_late_bar even_late main_odd vin vss tsk_clockgen_nor
-xeven clock_late odd_late main_even vin vss tsk_clockgen_nor
+xodd clock_late_bar even_late main_odd vin vss tsk_clockgen_wide_nor
+xeven clock_late odd_late main_even vin vss tsk_clockgen_wide_nor
 xodd_delay main_odd odd_late vin vss tsk_clockgen_delay
 xeven_delay main_even even_late vin vss tsk_clockgen_delay
 
@@ -59,12 +74,12 @@ xy clock even_late_bar boost_y vin vss tsk_clockgen_nor
 .subckt tsk_clockgen vin vss pclk a_main_odd a_main_even a_boost_x a_boost_y b_main_odd b_main_even b_boost_x b_boost_y
 
 * input buffer
-xinput pclk clock_b vin vss tsk_clockgen_inverter
-xinput_again clock_b clock_a vin vss tsk_clockgen_inverter
+xinput pclk clock_b vin vss tsk_clockgen_wide_inverter
+xinput_again clock_b clock_a vin vss tsk_clockgen_wide_inverter
 
 * delayed clock
 xclock_delay clock_a late_a vin vss tsk_clockgen_delay
-xclock_late late_a late_b vin vss tsk_clockgen_inverter
+xclock_late late_a late_b vin vss tsk_clockgen_wide_inverter
 
 * branch B runs half a period behind
 xbranch_a clock_a late_a late_b a_main_odd a_main_even a_boost_x a_boost_y vin vss tsk_clockgen_phases

@@ -86,6 +86,54 @@ def test_known_gaps():
     assert result["gap_main_ns"] == pytest.approx(100.0, abs=0.5)
 
 
+def test_known_sequence_gap():
+    # Branch A's sequence gaps are 90, 120 and 70 ns after the rising clock and
+    # 80, 100 and 60 ns after the falling one; branch B's least is 75 ns.
+    result = figures({"a": BRANCH_A, "b": BRANCH_B})
+    assert result["gap_sequence_ns"] == pytest.approx(60.0, abs=0.5)
+    alone = figures({"a": BRANCH_B, "b": BRANCH_B})
+    assert alone["gap_sequence_ns"] == pytest.approx(75.0, abs=0.5)
+
+
+def test_sequence_gap_at_either_clock_edge():
+    # x rises 20 ns after odd, so the rising clock's sequence has the least gap
+    rising = dict(BRANCH_A, x=[(250, 1), (520, -1)])
+    assert figures({"a": rising, "b": BRANCH_B})["gap_sequence_ns"] == pytest.approx(20.0, abs=0.5)
+    assert figures({"a": BRANCH_B, "b": rising})["gap_sequence_ns"] == pytest.approx(20.0, abs=0.5)
+
+    # odd falls 15 ns after x, so the falling clock's sequence has it
+    falling = dict(BRANCH_A, odd=[(230, 1), (535, -1)])
+    assert figures({"a": falling, "b": BRANCH_B})["gap_sequence_ns"] == pytest.approx(15.0, abs=0.5)
+    assert figures({"a": BRANCH_B, "b": falling})["gap_sequence_ns"] == pytest.approx(15.0, abs=0.5)
+
+
+def test_sequence_out_of_order_is_negative():
+    # even falls 10 ns before y
+    early = dict(BRANCH_A, even=[(10, -1), (700, 1)])
+    assert figures({"a": early, "b": BRANCH_B})["gap_sequence_ns"] == pytest.approx(-10.0, abs=0.5)
+
+
+def test_sequence_across_the_window_edge():
+    # y falls 15 ns before the window, and even falls 5 ns into it
+    wrapped = {"odd": [(150, 1), (600, -1)], "even": [(5, -1), (800, 1)],
+               "x": [(300, 1), (500, -1)], "y": [(900, 1), (985, -1)]}
+    assert figures({"a": wrapped, "b": BRANCH_B})["gap_sequence_ns"] == pytest.approx(20.0, abs=0.5)
+
+
+def test_sequence_needs_one_edge_each_way():
+    # odd rises twice and never falls
+    edges = {phase: [[(t * NS, d) for t, d in BRANCH_A[phase]]] for phase in clockgen.PHASES}
+    edges["odd"] = [[(230 * NS, 1), (600 * NS, 1)]]
+    with pytest.raises(clockgen.FigureError, match="odd"):
+        clockgen.sequence_gap(edges, PERIOD)
+
+
+def test_sequence_at_the_plates():
+    # Branch A's even plate rises at 715 ns and its vin y plate at 765 ns
+    result = figures({"a": BRANCH_A, "b": BRANCH_B})
+    assert result["gap_sequence_plates_ns"] == pytest.approx(50.0, abs=0.5)
+
+
 def test_plates_follow_their_drivers():
     # Branch A's even plate rises at 715 ns and its vin y plate at 765 ns
     result = figures({"a": BRANCH_A, "b": BRANCH_B})
@@ -140,6 +188,7 @@ def test_file_round_trip(tmp_path, capsys):
     path = write(tmp_path / "clockgen.txt", waveforms({"a": BRANCH_A, "b": BRANCH_B}))
     assert clockgen.main([str(path), "--start", str(START), "--stop", str(STOP)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["gap_sequence_ns"]) == pytest.approx(60.0, abs=0.5)
     assert float(printed["gap_boost_ns"]) == pytest.approx(60.0, abs=0.5)
     assert float(printed["gap_main_plates_ns"]) == pytest.approx(100.0, abs=0.5)
 
