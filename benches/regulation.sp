@@ -70,7 +70,9 @@ xhold vout 0 output_hold level={hold_level} hold=2.5u
 * LENGTH
 * Without load a burst comes every 13 us at 0.65 V, so the window from 9 us
 * needs 31 us to hold two burst starts; at 4 uA bursts come every 2 to 3 us.
-.param run_length={iload > 1e-6 ? 30e-6 : 40e-6}
+* ngspice may end its saved data a step short, so each run goes 1 us past
+* the 30 us to which the oxide figures are read.
+.param run_length={iload > 1e-6 ? 31e-6 : 41e-6}
 .csparam run_end={run_length}
 
 .control

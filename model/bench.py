@@ -42,10 +42,10 @@ def build(sources, vdd, sampled):
     """The loop at this run's corner and sample, from this run's own block runs.
 
     Each deck draws its own mismatch, so the tap's DC ratio comes from the
-    comparator's deck, which also gives the offset, and the tap's own deck
-    adds only its lag and time constant.
+    comparator's deck, which also gives the offset, and the rail's deck adds
+    only the tap's lag and time constant.
     """
-    tap_run, tap_values = blocks.tap(sources)
+    rail, tap_run, rail_values = blocks.rail(sources, vdd)
     level = loop.REFERENCE / tap_run.ratio
     bare, comparator_values = blocks.comparator(sources, 0.0, level)
     noise = noise_figures(sources, comparator_values["t_decide_ns"] * 1e-9)
@@ -53,11 +53,9 @@ def build(sources, vdd, sampled):
                                  noise["input_noise_uv"] * 1e-6)
     ratio = comparator_values["divider_ratio"]
     tap = loop.Tap(ratio=ratio, step_ratio=ratio + tap_run.lag, time_constant=tap_run.time_constant)
-    divider_current = tap_values["i_divider_na"] * 1e-9 * level / blocks.PUMP_LEVELS[0]
     pump = blocks.sampled_pump(sources, vdd) if sampled else blocks.pump(sources, vdd)
-    model = loop.Loop(pump=pump, rail=blocks.rail(sources, divider_current),
-                      comparator=comparator, tap=tap)
-    return model, dict(tap_values, **comparator_values, **noise)
+    model = loop.Loop(pump=pump, rail=rail, comparator=comparator, tap=tap)
+    return model, dict(rail_values, **comparator_values, **noise)
 
 
 def law_errors(sources, model, vdd):
@@ -116,7 +114,6 @@ def run_model(seed):
         figures[f"ripple_mv_{where}"] = 1e3 * points.ripple[k]
 
     if seed == 0:
-        figures.update(law_errors(sources, model, vdd))
         steps = loop.load_steps(model, vdd, LOAD_GRID[0], LOAD_GRID[-1], STEP_HOLD)
         figures["step_mean_light_v"] = steps.base.mean
         figures["step_mean_heavy_v"] = steps.heavy.mean
@@ -131,6 +128,7 @@ def run_model(seed):
     if load_name is not None and seed == 0:
         iload = spice_value(load_name)
         own = loop.operating_points(model, [vdd], [iload], seed=seed)
+        figures.update(law_errors(sources, model, vdd))
         whole = whole_circuit(sources)
         difference = 1e3 * (own.mean[0] - whole["vout_mean_v"])
         print("agreement_mv compares the model with this run's own whole-circuit run of the same")

@@ -11,7 +11,7 @@ PUMP_BLOCK = BENCHES / "pump_block.inc"
 
 COMPARATOR_CELLS = ("tsk_comparator", "tsk_divider")
 PUMP_CELLS = ("tsk_pump", "tsk_clockgen", "tsk_drivers")
-RAIL_CELLS = PUMP_CELLS + ("tsk_divider",)
+RAIL_CELLS = PUMP_CELLS + COMPARATOR_CELLS
 COMPARATOR_FIGURES = ("offset_mv", "divider_ratio", "t_strobe_ns", "t_decide_ns", "i_vout_na")
 PUMP_FIGURES = ("vout_held_v", "iout_ua", "drift_pct")
 RESTED_FIGURES = ("rested_a", "rested_b")
@@ -56,20 +56,25 @@ def block_run(sources, name, cell_names, bench, header=None, parameters=None, re
     return spice.run(text, folder, "run")
 
 
-# COMPARATOR AND TAP
+# COMPARATOR
 
-def tap(sources):
-    """The tap at the top's step from 1.15 to 1.25 V, loaded as the comparator loads it."""
-    values = spice.figures(block_run(sources, "tap", COMPARATOR_CELLS, BENCHES / "model_tap.sp"),
-                           TAP_FIGURES, "tap")
-    return Tap(ratio=values["tap_ratio"], step_ratio=values["tap_step_ratio"],
-               time_constant=values["tap_tau_us"] * 1e-6), values
+# The loop needs the threshold to a millivolt at vout, so its comparator run
+# stops the offset bench's search after seven decisions and takes a bracket
+# of up to 1 mV, where the offset row's bench makes ten and takes 0.5 mV.
+SHORT_SEARCH = {
+    "tran 20n 10.5u 0 2n": "tran 20n 7.5u 0 2n",
+    "let decisions = 10": "let decisions = 7",
+    "if t_reached lt 10.5e-6 - 1e-9": "if t_reached lt 7.5e-6 - 1e-9",
+    "if abs(resolution_mv) gt 0.5": "if abs(resolution_mv) gt 1.0",
+    "meas tran i_vout avg i(vrail) from=1u to=8u": "meas tran i_vout avg i(vrail) from=1u to=7u",
+}
 
 
 def comparator(sources, noise, rail_level):
     """The comparator and divider on a rail at the loop's level."""
     header = sources.with_parameters(vrail=f"{rail_level:.6g}")
-    log = block_run(sources, "comparator", COMPARATOR_CELLS, BENCHES / "comparator.sp", header)
+    log = block_run(sources, "comparator", COMPARATOR_CELLS, BENCHES / "comparator.sp", header,
+                    replacements=SHORT_SEARCH)
     values = spice.figures(log, COMPARATOR_FIGURES, "comparator")
     return Comparator(offset=values["offset_mv"] * 1e-3, strobe_delay=values["t_strobe_ns"] * 1e-9,
                       supply_current=values["i_vout_na"] * 1e-9, noise=noise), values
@@ -126,17 +131,34 @@ def well_node(cells, branch, switch, kind):
     return f"xpump.xbranch_{branch}_xswitch{switch}_{kind}"
 
 
+def initial_levels(cells, vin, vout):
+    """An .ic line for the stage nodes and wells of the pump instance xpump."""
+    levels = [f"v({stage_node(cells, branch, node)})={value:.6g}"
+              for (branch, node), value in stage_levels(vin, vout).items()]
+    levels += [f"v({well_node(cells, branch, switch, kind)})={value:.6g}"
+               for (branch, switch, kind), value in well_levels(vin, vout).items()]
+    return ".ic " + " ".join(levels)
+
+
+# About one pump run in a hundred stopped with a time step too small on the
+# isolbox diode of branch A's first switch, whose wells float while vin and
+# node 1 are equal. Such a run is made once more with steps of at most 1 ns
+# and reltol 1e-4.
+TIGHTER = {"tran 5n $&stop 0 2n": "tran 5n $&stop 0 1n", ".options rshunt=1e12": ".options rshunt=1e12 reltol=1e-4"}
+
+
 def pump_run(sources, vin, level, rest):
-    initial = [f"v({stage_node(sources.cells, branch, node)})={value:.6g}"
-               for (branch, node), value in stage_levels(vin, level).items()]
-    initial += [f"v({well_node(sources.cells, branch, switch, kind)})={value:.6g}"
-                for (branch, switch, kind), value in well_levels(vin, level).items()]
-    initial = " ".join(initial)
+    initial = initial_levels(sources.cells, vin, level)
     name = f"pump_{vin:g}_{level:g}"
-    log = block_run(sources, name, PUMP_CELLS, BENCHES / "model_pump.sp",
-                    sources.with_parameters(vdd=f"{vin:g}"),
-                    {"level": f"{level:g}", "rest": "1" if rest else "0"},
-                    {"$STAGE_LEVELS": f".ic {initial}"})
+    run = (sources, name, PUMP_CELLS, BENCHES / "model_pump.sp", sources.with_parameters(vdd=f"{vin:g}"),
+           {"level": f"{level:g}", "rest": "1" if rest else "0"})
+    try:
+        log = block_run(*run, {"$STAGE_LEVELS": initial})
+    except spice.SimulationError:
+        if "Timestep too small" not in (sources.folder / name / "run.log").read_text():
+            raise
+        print(f"{name}: a time step too small, run again with tighter steps")
+        log = block_run(*run, dict(TIGHTER, **{"$STAGE_LEVELS": initial}))
     names = PUMP_FIGURES + tuple(f"landed_{delay}" for delay in LANDING_DELAYS_NS)
     values = spice.figures(log, names + (RESTED_FIGURES if rest else ()), f"pump at {vin:g} V")
     if abs(values["drift_pct"]) > DRIFT_LIMIT_PCT:
@@ -177,11 +199,17 @@ def pump_line(sources, vin):
     return (low["vout_held_v"], high["vout_held_v"]), (low["iout_ua"] * 1e-6, high["iout_ua"] * 1e-6)
 
 
-# RAIL
+# RAIL AND TAP
+# One run holds the rail, the divider's top and the comparator's supply at
+# 1.15 V with the pump at rest, then ramps all three to 1.25 V.
 
-def rail(sources, divider_current):
-    log = block_run(sources, "rail", RAIL_CELLS, BENCHES / "model_rail.sp")
-    values = spice.figures(log, RAIL_FIGURES, "rail")
+def rail(sources, vin):
+    log = block_run(sources, "rail", RAIL_CELLS, BENCHES / "model_rail.sp",
+                    sources.with_parameters(vdd=f"{vin:g}"),
+                    replacements={"$STAGE_LEVELS": initial_levels(sources.cells, vin, PUMP_LEVELS[0])})
+    values = spice.figures(log, RAIL_FIGURES + TAP_FIGURES, "rail")
     rest = 0.5 * (values["i_rest_low_na"] + values["i_rest_high_na"]) * 1e-9
+    tap = Tap(ratio=values["tap_ratio"], step_ratio=values["tap_step_ratio"],
+              time_constant=values["tap_tau_us"] * 1e-6)
     return Rail(capacitance=values["c_rail_pf"] * 1e-12, rest_current=rest,
-                divider_current=divider_current)
+                divider_current=values["i_divider_na"] * 1e-9), tap, values
