@@ -11,13 +11,10 @@ xdut vin vout 0 clk vref tayskip_metered
 xload vout 0 load_sink
 
 * SETTLED START
-* vout is held from the operating point until the first rising clock edge,
-* so the divider's tap starts at its DC share of vout. The tap follows a
-* later change of vout by about 2.5 % less than that share and recovers in
-* 16 to 33 us, so the level is put within about 10 mV of the mean that the
-* loop model gives at the row's vin and load. Raised from zero instead, vout
-* came up with the tap about 5 % low.
-.param hold_level={1.203 + 0.1 * (vdd - 0.5) - 5.5e3 * iload}
+* vout is held at hold_level, which model/bench.py sets, from the operating
+* point until the first rising clock edge, so the divider's tap starts at
+* its DC share of vout. Raised from zero instead, vout came up with the tap
+* about 5 % low.
 xhold vout 0 output_hold level={hold_level} hold=2.5u
 
 * PUMP AT ITS OPERATING LEVELS
@@ -29,19 +26,7 @@ xhold vout 0 output_hold level={hold_level} hold=2.5u
 * instead, the pump gave little for several periods and vout sagged 80 mV at
 * slow_cold, and the deep n-wells, which only leakage ties to anything while
 * their switches' terminals are equal, took microseconds to return.
-.param shared_a={(vdd + 2 * hold_level) / 3}
-.param shared_b={(2 * vdd + hold_level) / 3}
-.ic v(xdut.xpump.xbranch_a.node1)={vdd} v(xdut.xpump.xbranch_a.node2)={shared_a}
-+ v(xdut.xpump.a_node3)={shared_a} v(xdut.xpump.xbranch_b.node1)={shared_b}
-+ v(xdut.xpump.xbranch_b.node2)={shared_b} v(xdut.xpump.b_node3)={hold_level}
-.ic v(xdut.xpump.xbranch_a.xswitch1.well)={vdd} v(xdut.xpump.xbranch_a.xswitch1.isolation)={vdd}
-+ v(xdut.xpump.xbranch_a.xswitch2.well)={vdd} v(xdut.xpump.xbranch_a.xswitch2.isolation)={shared_a}
-+ v(xdut.xpump.xbranch_a.xswitch3.well)={shared_a} v(xdut.xpump.xbranch_a.xswitch3.isolation)={shared_a}
-+ v(xdut.xpump.xbranch_a.xswitch4.well)={shared_a} v(xdut.xpump.xbranch_a.xswitch4.isolation)={hold_level}
-+ v(xdut.xpump.xbranch_b.xswitch1.well)={vdd} v(xdut.xpump.xbranch_b.xswitch1.isolation)={shared_b}
-+ v(xdut.xpump.xbranch_b.xswitch2.well)={shared_b} v(xdut.xpump.xbranch_b.xswitch2.isolation)={shared_b}
-+ v(xdut.xpump.xbranch_b.xswitch3.well)={shared_b} v(xdut.xpump.xbranch_b.xswitch3.isolation)={hold_level}
-+ v(xdut.xpump.xbranch_b.xswitch4.well)={hold_level} v(xdut.xpump.xbranch_b.xswitch4.isolation)={hold_level}
+$PUMP_LEVELS
 
 * COMPARATOR AT REST
 * The latch at 'below' and the StrongARM reset, as in the comparator's

@@ -1,5 +1,6 @@
 import argparse
 import os
+import subprocess
 import sys
 
 import numpy as np
@@ -18,6 +19,7 @@ STEP_HOLD = 2e-3  # each level of the long load steps
 WHOLE_CELLS = ("tsk_pump", "tsk_clockgen", "tsk_drivers", "tsk_comparator", "tsk_divider")
 NOISE_LOW = 1e3
 LAW_LEVEL = 1.2  # where the charge-pump law is checked against the pump's own line
+OXIDE_STOP = 30e-6  # the regulation deck runs at least 1 us longer
 
 
 # NOISE
@@ -71,12 +73,52 @@ def law_errors(sources, model, vdd):
     return errors
 
 
+# WHOLE CIRCUIT
+# The regulation bench and the model's agreement each run the regulation
+# deck in a folder of their own.
+
+def hold_level(vin, load):
+    """The level at which the regulation deck holds vout until its first edge.
+
+    The tap follows a later change of vout by about 2.5 % less than its DC
+    share and recovers in 16 to 33 us, so the level is put within about 10 mV
+    of the mean that the loop model gives at this vin and load.
+    """
+    return 1.203 + 0.1 * (vin - 0.5) - 5.5e3 * load
+
+
 def whole_circuit(sources):
-    """The regulation deck at this run's corner, vin and load, and its figures."""
-    blocks.block_run(sources, "regulation", WHOLE_CELLS, blocks.BENCHES / "regulation.sp")
-    waves = regulation.read_waveforms(sources.folder / "regulation" / "regulation.txt",
+    """The regulation deck at this run's corner, vin and load; its folder."""
+    vdd = float(spice.environment("SIGNOFF_VDD"))
+    level = hold_level(vdd, spice_value(spice.environment("SIGNOFF_ILOAD")))
+    blocks.block_run(sources, "regulation", WHOLE_CELLS, blocks.BENCHES / "regulation.sp",
+                     parameters={"hold_level": f"{level:.6g}"},
+                     replacements={"$PUMP_LEVELS": blocks.initial_levels(sources.cells, vdd, level,
+                                                                         "xdut.xpump")})
+    return sources.folder / "regulation"
+
+
+def whole_circuit_figures(sources):
+    waves = regulation.read_waveforms(whole_circuit(sources) / "regulation.txt",
                                       regulation.REGULATION_COLUMNS)
     return regulation.regulation_figures(waves, regulation.WINDOW_START)
+
+
+def run_regulation():
+    """The regulation bench: the deck, then its figures and the oxide and well figures."""
+    sources = blocks.Sources.from_environment()
+    folder = whole_circuit(sources)
+    log = (folder / "run.log").read_text()
+    print(f"start_peak_v = {spice.figures(log, ('start_peak_v',), 'regulation')['start_peak_v']:.6g}")
+    if regulation.main([str(folder / "regulation.txt")]) != 0:
+        raise spice.SimulationError("the regulation figures could not be read")
+    oxide = subprocess.run([sys.executable, str(spice.ROOT / "benches" / "oxide.py"),
+                            "--start", f"{regulation.WINDOW_START:g}", "--stop", f"{OXIDE_STOP:g}",
+                            "--junctions"],
+                           env=dict(os.environ, SIGNOFF_DIR=str(folder)), capture_output=True, text=True)
+    print(oxide.stdout, end="")
+    if oxide.returncode != 0:
+        raise spice.SimulationError(f"oxide: {oxide.stderr.strip()}")
 
 
 def run_model(seed):
@@ -129,7 +171,7 @@ def run_model(seed):
         iload = spice_value(load_name)
         own = loop.operating_points(model, [vdd], [iload], seed=seed)
         figures.update(law_errors(sources, model, vdd))
-        whole = whole_circuit(sources)
+        whole = whole_circuit_figures(sources)
         difference = 1e3 * (own.mean[0] - whole["vout_mean_v"])
         print("agreement_mv compares the model with this run's own whole-circuit run of the same")
         print("netlists: comparator and divider extracted, pump, clock generator and drivers schematic.")
@@ -160,11 +202,14 @@ def main(argv=None):
     # cores while this command shares the rest.
     os.nice(5)
     parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=("model",))
-    parser.parse_args(argv)
+    parser.add_argument("bench", choices=("model", "regulation"))
+    arguments = parser.parse_args(argv)
     try:
-        seed = os.environ.get("SIGNOFF_SEED")
-        run_model(int(seed) if seed else 0)
+        if arguments.bench == "regulation":
+            run_regulation()
+        else:
+            seed = os.environ.get("SIGNOFF_SEED")
+            run_model(int(seed) if seed else 0)
     except (spice.SimulationError, loop.ModelError, regulation.FigureError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -115,27 +115,30 @@ def hierarchical(cells):
     return ".subckt tsk_pump_branch" in spice.subcircuits(cells, ("tsk_pump",))
 
 
-def stage_node(cells, branch, node):
-    """The name of a stage node of the pump instance xpump, in the schematic's
+# signoff renames a deck's probes to the flat names of an extracted block,
+# but not its initial conditions, so these give the names of either netlist.
+
+def stage_node(cells, branch, node, pump="xpump"):
+    """The name of a stage node of the pump instance, in the schematic's
     hierarchy or in a flat extracted netlist."""
     if node == 3:
-        return f"xpump.{branch}_node3"
+        return f"{pump}.{branch}_node3"
     if hierarchical(cells):
-        return f"xpump.xbranch_{branch}.node{node}"
-    return f"xpump.xbranch_{branch}_node{node}"
+        return f"{pump}.xbranch_{branch}.node{node}"
+    return f"{pump}.xbranch_{branch}_node{node}"
 
 
-def well_node(cells, branch, switch, kind):
+def well_node(cells, branch, switch, kind, pump="xpump"):
     if hierarchical(cells):
-        return f"xpump.xbranch_{branch}.xswitch{switch}.{kind}"
-    return f"xpump.xbranch_{branch}_xswitch{switch}_{kind}"
+        return f"{pump}.xbranch_{branch}.xswitch{switch}.{kind}"
+    return f"{pump}.xbranch_{branch}_xswitch{switch}_{kind}"
 
 
-def initial_levels(cells, vin, vout):
-    """An .ic line for the stage nodes and wells of the pump instance xpump."""
-    levels = [f"v({stage_node(cells, branch, node)})={value:.6g}"
+def initial_levels(cells, vin, vout, pump="xpump"):
+    """An .ic line for the stage nodes and wells of the pump instance."""
+    levels = [f"v({stage_node(cells, branch, node, pump)})={value:.6g}"
               for (branch, node), value in stage_levels(vin, vout).items()]
-    levels += [f"v({well_node(cells, branch, switch, kind)})={value:.6g}"
+    levels += [f"v({well_node(cells, branch, switch, kind, pump)})={value:.6g}"
                for (branch, switch, kind), value in well_levels(vin, vout).items()]
     return ".ic " + " ".join(levels)
 
