@@ -170,26 +170,15 @@ def run(argv, bench, compute, formats, columns=COLUMNS, options=None):
 # The bench starts from an operating point with vout held, where the tap sits
 # at its DC share of vout. Over whole skip cycles of the steady loop the
 # tap's capacitors carry no net charge, so the mean of vdiv less that share
-# over the window's first cycles is what remains of the start. A single cycle
-# of an irregular orbit ends at another vout than it began, and its mean then
-# carries the tap's lag behind that change, so the mean spans TAP_SPAN.
-TAP_SPAN = 10e-6
+# over the window's whole cycles is what remains of the start, and the
+# threshold's error behind the window's figures. Over the first 10 us of
+# cycles alone it read up to 0.2 mV at slow_cold, 0.65 V and 4 uA, where the
+# orbit wanders with a period of about 20 us and the tap lags its wander.
 
-
-def tap_error(waves, start, ratio, period=PERIOD):
-    """Mean of vdiv less its DC share of vout over the whole skip cycles that
-    span at least TAP_SPAN from start."""
-    time = waves["time"]
-    edges = rising_edges(time, waves["v(xdut.pclk)"])
-    edges = edges[edges >= start - 1e-12]
-    starts = burst_starts(edges, period)
-    if len(starts) < 2:
-        starts = edges
-    later = starts[starts >= starts[0] + TAP_SPAN - 1e-12] if len(starts) else starts
-    if len(later) == 0:
-        raise FigureError(f"no whole skip cycles spanning {1e6 * TAP_SPAN:g} us after the window's start")
+def tap_error(waves, start, stop, ratio):
+    """Mean of vdiv less its DC share of vout from start to stop."""
     error = waves[TAP] - ratio * waves["v(vout)"]
-    return time_average(time, error, starts[0], later[0])
+    return time_average(waves["time"], error, start, stop)
 
 
 def regulation_figures(waves, window, period=PERIOD):
@@ -206,7 +195,7 @@ def regulation_figures(waves, window, period=PERIOD):
     result = figures(inside, period)
     start, stop, _ = whole_bursts(inside["time"], inside["v(xdut.pclk)"], period)
     result["divider_ratio"] = ratio
-    result["tap_error_mv"] = 1e3 * tap_error(inside, start, ratio, period)
+    result["tap_error_mv"] = 1e3 * tap_error(inside, start, stop, ratio)
     for name, column in BLOCK_ENERGIES.items():
         energy = np.interp([start, stop], inside["time"], inside[column])
         result[f"{name}_uw"] = 1e6 * ENERGY_SCALE * (energy[1] - energy[0]) / (stop - start)

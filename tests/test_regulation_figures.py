@@ -153,22 +153,16 @@ def test_tap_error_is_the_offset_from_the_dc_share(tmp_path, offset):
     assert result["vout_mean_v"] == pytest.approx(1.2, abs=0.5e-3)
 
 
-def test_tap_error_spans_whole_cycles_from_the_window(tmp_path):
-    """The cycles from 2 us span 12 us to the burst at 14 us. A tap 0.4 mV
-    off from 2 to 8 us reads 0.2 mV there; from 7 us the cycles run from 8
-    to 20 us and read nothing."""
+def test_tap_error_is_the_mean_over_the_window(tmp_path):
+    """The window's bursts run from 2 us to 26 us. A tap 0.4 mV off from 2 to
+    8 us reads 0.1 mV over them; from 7 us they run from 8 to 26 us and read
+    nothing."""
     path = settled(tmp_path, 0.0)
     waves = regulation.read_waveforms(path, regulation.REGULATION_COLUMNS)
     time = waves["time"]
     waves[regulation.TAP] = waves[regulation.TAP] + np.where((time >= 2e-6) & (time < 8e-6), 0.4e-3, 0.0)
-    assert regulation.regulation_figures(waves, 1e-6)["tap_error_mv"] == pytest.approx(0.2, abs=2e-3)
+    assert regulation.regulation_figures(waves, 1e-6)["tap_error_mv"] == pytest.approx(0.1, abs=2e-3)
     assert regulation.regulation_figures(waves, 7e-6)["tap_error_mv"] == pytest.approx(0.0, abs=2e-3)
-
-
-def test_tap_error_needs_its_span(tmp_path):
-    waves = regulation.read_waveforms(settled(tmp_path, 0.0), regulation.REGULATION_COLUMNS)
-    with pytest.raises(regulation.FigureError, match="spanning"):
-        regulation.tap_error(regulation.after(waves, 17e-6), 17e-6, 0.5)
 
 
 def test_block_powers_are_window_means(tmp_path):

@@ -1,28 +1,46 @@
 # Loop model
 
-The loop model, model/loop.py, is a cycle-by-cycle description of the skip-mode loop. It takes every parameter from block simulations at the same corner and predicts the mean output, the ripple and the rail's peak over the whole range of input voltage and load, the long load steps that no transistor run reaches, and the spread of the mean over mismatch samples. The sign-off bench `model` runs it once for each corner and sample. Every figure in this note comes from the model unless it says otherwise.
+The loop model, model/loop.py, is a cycle-by-cycle description of the skip-mode loop. It takes every parameter from block simulations that the same sign-off run makes at the same corner and sample, and predicts the mean output, the ripple and the rail's peak over the whole range of input voltage and load, the long load steps that no transistor run reaches, and the spread of the mean over mismatch samples. The sign-off bench `model` runs it once for each corner and sample. Every figure in this note comes from the model unless it says otherwise.
 
 ## The loop
 
-Each clock period begins at a rising clk edge. In an enabled period branch A's packet lands after the rising edge and branch B's after the falling edge. A packet is the pump's current into the vout it meets, times half a period, and it lands along the profile that the pump bench measured. The rail drains the load, its own rest current and the comparator's supply current throughout. The comparator samples vout at its strobe, a measured delay after the falling edge, and reports 'above' when
+Each clock period begins at a rising clk edge. In an enabled period branch A's packet lands after the rising edge and branch B's after the falling edge. A packet is the pump's current into the vout it meets, times half a period, and it lands along the profile that the pump deck measured. The first enabled period after a skipped one lands the rested packets instead, the steady ones scaled by the pump's rested ratios.
 
-ratio vout(strobe) + n > vref + offset,
+The pump's figures are net of what the drivers and the pump draw from the held output, so an enabled period drains the load, the divider and the comparator's supply, and a skipped one the load, the comparator and the whole rest current of the rail (divider, drivers and pump at rest).
+
+The divider's tap is a state of its own. A fast change of vout moves the tap by the step ratio, and the tap's departure from its DC share then decays with the tap's time constant. The comparator samples the tap at its strobe, a measured delay after the falling edge, and reports 'above' when
+
+tap(strobe) + n > vref + offset,
 
 with n a draw of its input noise. An 'above' skips the next period. Each period is resolved on 200 time points, which give its mean, highest and lowest vout.
 
 ## Block figures
 
-| Figure | Bench | Header |
+Each run of the bench simulates, in folders of its own under its run folder and through its own $SIGNOFF_HEADER and $SIGNOFF_NETLIST, every deck below. No run reads another run's results.
+
+| Figure | Deck | Runs |
 |---|---|---|
-| pump current into 1.15 V and 1.25 V, at vin 0.5 V, 0.65 V and the corner's vin | benches/model_pump.sp, the pump, clock generator and drivers clocked without skipping, read over two periods after eight (first level) and six (second level) | corner, no mismatch |
-| landing of branch B's packet, every 25 ns for 500 ns after its edge | the same run | corner, no mismatch |
-| capacitance on vout and the rest current of the divider, drivers and pump | benches/model_rail.sp, the same blocks and the divider at rest, vout ramped by 0.1 V in 1 us | corner, no mismatch |
-| comparator offset (kickback included), strobe delay, decision time, supply current, and the divider ratio | benches/comparator.sp, the extracted comparator and divider | the run's own, so a sample's mismatch |
-| comparator input noise | benches/model_noise.sp, the extracted input stage in its sampling state (doc/noise.md) | corner, no mismatch |
+| capacitance on vout, rest current of the divider, drivers and pump, the divider's current, and the tap's step ratio and time constant | benches/model_rail.sp: the pump, clock generator and drivers at rest, the divider with its own held top and the comparator at rest as the tap's load, all rails ramped from 1.15 to 1.25 V | every run |
+| comparator offset (kickback included), strobe delay, decision time, supply current, the divider's DC ratio | benches/comparator.sp, its search cut to seven decisions, on a rail at the loop's level, vref over the tap's DC ratio | every run |
+| comparator input noise | benches/model_noise.sp, the input stage in its sampling state (doc/noise.md) | every run |
+| pump current into vout held at 1.2 V and the landing of branch B's packet | benches/model_pump.sp at the corner's vin | mismatch samples |
+| pump current at 1.15 V and 1.25 V, the landing, and the first packets after two skipped periods | benches/model_pump.sp at the corner's vin, the first level with a rest | nominal runs |
+| pump current at 1.15 V and 1.25 V at vin 0.5 and 0.65 V, for the check of the charge-pump law | benches/model_pump.sp | nominal runs at 4 uA |
+| mean and ripple of the whole circuit | benches/regulation.sp | nominal runs at 4 uA |
 
-Between the measured input voltages the pump's currents are interpolated linearly. The pump line through the two held levels gives the current at any vout. The reference is the port's 0.6 V.
+Each deck draws its own mismatch, so the tap's DC ratio in the model is the comparator deck's, the one whose offset it pairs with. The rail's deck adds only the difference of the step ratio from its own DC ratio, and the time constant. The comparator's rail is set to vref over the rail deck's ratio, the loop's level, where the offset bench uses the corner's vrail.
 
-A mismatch sample changes only the comparator and the divider, so a sample simulates only benches/comparator.sp under its own header. The pump, rail and noise runs of a corner are made once, under the corner's header without mismatch, and shared by every run of the corner. The comparator bench runs the same deck through `python3 model/bench.py comparator`, so each sample's comparator is simulated once for both benches. Runs are shared through model/spice.py: a run's key is the full text that it simulates (header, cells, bench and included files), its log is kept under build/signoff/NAME/shared, where the planted faults' runs find it too, and a lock makes concurrent runs wait for the first one.
+### The pump's deck
+
+The deck lights the cell and holds vout from the operating point, and starts each stage node where complete transfers leave it at the end of clk low: branch A has charged node 1 from vin and shared node 2 with node 3, so both are at (vin + 2 vout) / 3, and branch B has shared node 1 with node 2, at (2 vin + vout) / 3, and node 3 with vout. Each p-well starts at the lower terminal of its switch and each deep n-well at the higher. From there two periods settle the current to within 0.1 %, where a start from zero took eight, and the deck reads the third and fourth periods. A current that moves by more than 0.5 % between them fails the run. A run that stops with a time step too small is made once more with steps of at most 1 ns and reltol 1e-4 (model/blocks.py), because about one run in a hundred stopped on the isolbox diode of branch A's first switch.
+
+With a rest, the decision input of the pump's copy of the comparator's clock gate falls for the two periods from 4.5 us, while clk is low as the comparator's decision does, and the period from 6.5 us gives the first packets after the rest. The copy of the gate in benches/pump_block.inc is device for device the comparator's clock input, held decision and gated clock, which tests/test_pump_block.py checks against ip/tsk_comparator.sp.
+
+### The charge-pump law
+
+A pump of N stages whose transfers complete has an open-circuit voltage in proportion to (N + 1) vin and an output resistance that vin does not change. The model simulates the pump at the corner's vin and scales the open-circuit voltage of its line in proportion to vin for the other input voltages. The nominal runs at 4 uA also simulate the pump at 0.5 and 0.65 V and print the law's current at 1.2 V against the pump's own line there as pump_law_error_pct_50 and pump_law_error_pct_65.
+
+A mismatch sample simulates the pump at 1.2 V alone. Its line takes the slope of the ideal pump, whose open-circuit voltage is (N + 1) vin, and its rested packets are the steady ones. Over the band the loop visits this moves the packet by well under 1 %.
 
 ## Figures
 
@@ -33,9 +51,9 @@ The model runs 20 conditions, vin 0.5, 0.55, 0.6 and 0.65 V by load 0, 1, 2, 3 a
 | vout_low_v, vout_high_v | lowest and highest mean over the 20 conditions |
 | ripple_max_mv, rail_peak_v | largest ripple and highest vout over them |
 | mean_v_VIN_LOADua, ripple_mv_VIN_LOADua | each condition, vin in hundredths of a volt |
-| threshold_v, offset_mv, divider_ratio, input_noise_uv, c_rail_pf, pump_rout_kohm_VIN, pump_voc_v_VIN | the block figures behind them |
-| step_mean_light_v, step_mean_heavy_v, step_lowest_v, step_highest_v | load steps at the corner's vin, nominal runs only |
-| model_mean_v, transistor_mean_v, model_minus_transistors_mv, agreement_mv | nominal run at 4 uA only |
+| threshold_v, offset_mv, divider_ratio, tap_ratio, tap_step_ratio, tap_tau_us, input_noise_uv, c_rail_pf, pump_rout_kohm, pump_voc_v, pump_rested_a, pump_rested_b | the block figures behind them |
+| step_mean_light_v, step_mean_heavy_v, step_lowest_v, step_highest_v, step_heavy_undershoot_mv, step_heavy_recovery_us, step_light_overshoot_mv, step_light_recovery_us | load steps at the corner's vin, nominal runs only |
+| pump_law_error_pct_50, pump_law_error_pct_65, model_mean_v, model_ripple_mv, model_window_ripple_mv, transistor_mean_v, transistor_ripple_mv, transistor_tap_error_mv, model_minus_transistors_mv, agreement_mv | nominal run at 4 uA only |
 
 The rows on these figures are:
 
@@ -46,46 +64,32 @@ The rows on these figures are:
 
 ## Load steps
 
-The nominal run holds no load for 2 ms, 4 uA for 2 ms and no load again for 2 ms. step_mean_light_v and step_mean_heavy_v are the means over the last millisecond of the first two levels, and step_lowest_v and step_highest_v the extremes of vout from the first step on.
+The nominal run holds no load for 2 ms, 4 uA for 2 ms and no load again for 2 ms. The steady band of a level is the range of vout over the last millisecond of its hold, and step_mean_light_v and step_mean_heavy_v are the means over the same millisecond of the first two levels. A step's undershoot or overshoot is how far vout leaves the new level's band after the step. Its recovery is the time from the step to the first period from which every later period stays inside the band widened by 1 mV, a margin for the single periods that the comparator's noise moves just past the band's edges.
 
 ## Agreement
 
-The nominal run at 4 uA also needs the regulation bench (benches/regulation.sp) at the corner's vin under its own header, with the same netlists: the comparator and divider extracted, the pump, clock generator and drivers as schematics. The regulation bench runs that point too, and the two share one simulation. benches/regulation.py reads its mean over whole skip bursts from 50 us. agreement_mv is the magnitude of the difference, and model_minus_transistors_mv keeps its sign.
+The nominal run at 4 uA also runs the regulation deck (benches/regulation.sp) at the corner's vin in a folder of its own, with the same netlists, and benches/regulation.py reads its mean and ripple over whole skip bursts from 9 us. agreement_mv is the magnitude of the difference of the means, and model_minus_transistors_mv keeps its sign.
+
+The transistors' ripple is the range of one run of 22 periods. The model's ripple figure is the range over 2000 periods and four starting levels, which catches rarer orbits, so model_window_ripple_mv gives the median range of the model over windows of the transistor run's length, the figure to set beside transistor_ripple_mv.
 
 ## Results
 
-The clean-clone sign-off of commit 7886caf gave, every figure from the model except transistor_mean_v, which is extracted:
+RESULTS_TABLE
 
-| Figure | tt | slow_cold | fast_hot |
-|---|---|---|---|
-| vout_low_v, nominal, V | 1.1798 | 1.1791 | 1.1801 |
-| vout_high_v, nominal, V | 1.2188 | 1.2187 | 1.2180 |
-| vout_low_v less 3 sigma, V (offset_spread_low, at least 1.125) | 1.1732 | 1.1664 | 1.1642 |
-| vout_high_v plus 3 sigma, V (offset_spread_high, at most 1.275) | 1.2322 | 1.2314 | 1.2336 |
-| rail_peak_v plus 3 sigma, V (model_rail_peak, at most 1.32) | 1.2679 | 1.2669 | 1.2695 |
-| ripple_max_mv, nominal | 82.7 | 81.6 | 83.2 |
-| model_mean_v at the corner's vin and 4 uA, V | 1.1862 | 1.1790 | 1.1969 |
-| transistor_mean_v, same point, V | 1.1820 | 1.1825 | 1.1968 |
-| model_minus_transistors_mv | 4.18 | -3.41 | 0.08 |
-| input_noise_uv, estimate | 155.8 | 143.0 | 178.3 |
-| step_mean_light_v and step_mean_heavy_v, V | 1.2083 and 1.1863 | 1.2019 and 1.1790 | 1.2179 and 1.1969 |
-| step_lowest_v and step_highest_v, V | 1.1548 and 1.2339 | 1.1530 and 1.2214 | 1.1539 and 1.2532 |
+## The solver's shunt capacitors
 
-The model's ripple runs higher than the transistors' at most points of the curves (datasheet, section Typical curves), and its mean agrees within 5 mV there. At slow_cold the regulation bench's window still holds a few millivolts of the divider tap's settling from the start (whole-circuit notes, section Design failures), which raises the transistors' mean. With a rest of 70 us the same point differed by 0.42 mV.
-
-In the sign-off of commit 7886caf the planted fault raised vout_high_v to 1.2965 to 1.2971 V at the three corners, and model_mean_high caught it at all three.
+Every deck of the whole circuit and of the model's blocks puts 2 fF on every node (cshunt in benches/solver.inc), the divider string's inner nodes too. That makes the tap follow a fast change of vout by about 6 % less than its DC share, where the tap's deck without cshunt gave 2.5 % at slow_cold, and shortens its time constant from 33 us to 23 us there. The model takes the tap as the whole-circuit runs see it. The divider alone, without the solver's capacitors, follows with the smaller lag.
 
 ## What the model leaves out
 
-- The pump is clocked without skipping in its bench. The first packet after a skipped period may differ, because the stage capacitors rest meanwhile.
-- The divider is its DC ratio. Its capacitive ratio is 2.5 % higher, and its tap settles with a time constant of about 16 us after a step of vout.
+- A mismatch sample's pump is simulated at one level, with the ideal pump's slope and without rested packets (section The pump's deck).
 - The noise is white at each decision, an estimate from .noise of the input stage only (doc/noise.md).
-- The pump's mismatch and the comparator's metastability are not modelled.
+- The comparator's metastability is not modelled.
 
 ## Planted fault
 
-tests/faults/divider_bottom_units_short.patch pastes the two bottom units of the divider's lower string with the trim unit's length. The ratio falls from 0.502 to about 0.471, and the row model_mean_high catches it at every corner (section Results). Its sign-off run rebuilds the divider's layout, so the model reads the extracted divider of the faulty layout.
+tests/faults/divider_bottom_units_short.patch pastes the two bottom units of the divider's lower string with the trim unit's length. The ratio falls from 0.502 to about 0.471, and the row model_mean_high catches it at every corner. Its sign-off run rebuilds the divider's layout, so the model reads the extracted divider of the faulty layout.
 
 ## Tests
 
-tests/test_model_loop.py checks the loop against answers known by hand: the enabled periods carry the drain, a load of one packet a period gives a one-on, one-off orbit with a ripple of 1.5 packets and a mean 0.75 packets above its low, an offset moves the mean by offset over ratio in either direction, a higher ratio lowers it, and a strobe before branch B's packet lands adds a packet of ripple. It also checks that impossible block figures and missing, garbled, repeated or non-finite figures in a block's log fail, and the header, cell and shared-run helpers. tests/test_model_noise.py covers the noise estimate.
+tests/test_model_loop.py checks the loop against answers known by hand: the enabled periods carry the drain, a load of one packet a period gives a one-on, one-off orbit with a ripple of 1.5 packets and a mean 0.75 packets above its low, an offset moves the mean by offset over ratio in either direction, a higher ratio lowers it, a strobe before branch B's packet lands adds a packet of ripple, the rest current drains only in skipped periods, rested packets lower the duty, the tap's departure decays with its time constant, and a lagging tap deepens and lengthens a load step. It also checks the charge-pump law, the stage and well levels of the pump's start, the node names of either netlist, and that impossible block figures and missing, garbled, repeated or non-finite figures in a block's log fail. tests/test_model_noise.py covers the noise estimate.
