@@ -44,10 +44,11 @@ def build(sources, vdd, sampled):
     """The loop at this run's corner and sample, from this run's own block runs.
 
     Each deck draws its own mismatch, so the tap's DC ratio comes from the
-    comparator's deck, which also gives the offset, and the rail's deck adds
-    only the tap's lag and time constant.
+    comparator's deck, which also gives the offset, and the tap's deck adds
+    only its lag and time constant.
     """
-    rail, tap_run, rail_values = blocks.rail(sources, vdd)
+    rail, rail_values = blocks.rail(sources, vdd)
+    tap_run, tap_values = blocks.tap(sources)
     level = loop.REFERENCE / tap_run.ratio
     bare, comparator_values = blocks.comparator(sources, 0.0, level)
     noise = noise_figures(sources, comparator_values["t_decide_ns"] * 1e-9)
@@ -57,7 +58,7 @@ def build(sources, vdd, sampled):
     tap = loop.Tap(ratio=ratio, step_ratio=ratio + tap_run.lag, time_constant=tap_run.time_constant)
     pump = blocks.sampled_pump(sources, vdd) if sampled else blocks.pump(sources, vdd)
     model = loop.Loop(pump=pump, rail=rail, comparator=comparator, tap=tap)
-    return model, dict(rail_values, **comparator_values, **noise)
+    return model, dict(rail_values, **tap_values, **comparator_values, **noise)
 
 
 def law_errors(sources, model, vdd):
@@ -129,8 +130,8 @@ def run_model(seed):
     points = loop.operating_points(model, vin, load, seed=seed)
 
     print("Every figure below comes from the loop model, fed by block simulations of this run:")
-    print("the comparator and divider extracted from their layouts, the pump, clock generator and")
-    print("drivers as schematics. The noise is an estimate from .noise of the comparator's input stage.")
+    print("each block's netlist as signoff gives it, extracted where its configuration names a layout.")
+    print("The noise is an estimate from .noise of the comparator's input stage.")
     figures = {
         "vout_low_v": points.mean.min(),
         "vout_high_v": points.mean.max(),
@@ -173,8 +174,7 @@ def run_model(seed):
         figures.update(law_errors(sources, model, vdd))
         whole = whole_circuit_figures(sources)
         difference = 1e3 * (own.mean[0] - whole["vout_mean_v"])
-        print("agreement_mv compares the model with this run's own whole-circuit run of the same")
-        print("netlists: comparator and divider extracted, pump, clock generator and drivers schematic.")
+        print("agreement_mv compares the model with this run's own whole-circuit run of the same netlists.")
         figures["model_mean_v"] = own.mean[0]
         figures["model_ripple_mv"] = 1e3 * own.ripple[0]
         figures["model_window_ripple_mv"] = 1e3 * loop.window_ripple(

@@ -11,12 +11,12 @@ PUMP_BLOCK = BENCHES / "pump_block.inc"
 
 COMPARATOR_CELLS = ("tsk_comparator", "tsk_divider")
 PUMP_CELLS = ("tsk_pump", "tsk_clockgen", "tsk_drivers")
-RAIL_CELLS = PUMP_CELLS + COMPARATOR_CELLS
+RAIL_CELLS = PUMP_CELLS + ("tsk_divider",)
 COMPARATOR_FIGURES = ("offset_mv", "divider_ratio", "t_strobe_ns", "t_decide_ns", "i_vout_na")
 PUMP_FIGURES = ("vout_held_v", "iout_ua", "drift_pct")
 RESTED_FIGURES = ("rested_a", "rested_b")
 RAIL_FIGURES = ("c_rail_pf", "i_rest_low_na", "i_rest_high_na")
-TAP_FIGURES = ("tap_ratio", "tap_step_ratio", "tap_tau_us", "i_divider_na")
+TAP_FIGURES = ("tap_ratio", "tap_step_ratio", "tap_tau_us")
 LANDING_DELAYS_NS = tuple(range(0, 501, 25))
 PUMP_LEVELS = (1.15, 1.25)  # held outputs that bracket the regulated band
 SAMPLE_LEVEL = 1.2  # the loop's level, for a mismatch sample's one run
@@ -203,16 +203,21 @@ def pump_line(sources, vin):
 
 
 # RAIL AND TAP
-# One run holds the rail, the divider's top and the comparator's supply at
-# 1.15 V with the pump at rest, then ramps all three to 1.25 V.
 
 def rail(sources, vin):
+    """The rail with the pump at rest, from 1.15 to 1.25 V."""
     log = block_run(sources, "rail", RAIL_CELLS, BENCHES / "model_rail.sp",
                     sources.with_parameters(vdd=f"{vin:g}"),
                     replacements={"$STAGE_LEVELS": initial_levels(sources.cells, vin, PUMP_LEVELS[0])})
-    values = spice.figures(log, RAIL_FIGURES + TAP_FIGURES, "rail")
+    values = spice.figures(log, RAIL_FIGURES + ("i_divider_na",), "rail")
     rest = 0.5 * (values["i_rest_low_na"] + values["i_rest_high_na"]) * 1e-9
-    tap = Tap(ratio=values["tap_ratio"], step_ratio=values["tap_step_ratio"],
-              time_constant=values["tap_tau_us"] * 1e-6)
     return Rail(capacitance=values["c_rail_pf"] * 1e-12, rest_current=rest,
-                divider_current=values["i_divider_na"] * 1e-9), tap, values
+                divider_current=values["i_divider_na"] * 1e-9), values
+
+
+def tap(sources):
+    """The tap at a step of vout, loaded by the comparator at rest."""
+    log = block_run(sources, "tap", COMPARATOR_CELLS, BENCHES / "model_tap.sp")
+    values = spice.figures(log, TAP_FIGURES, "tap")
+    return Tap(ratio=values["tap_ratio"], step_ratio=values["tap_step_ratio"],
+               time_constant=values["tap_tau_us"] * 1e-6), values

@@ -78,7 +78,7 @@ RESULTS_TABLE
 
 ## The solver's shunt capacitors
 
-Every deck of the whole circuit and of the model's blocks puts 2 fF on every node (cshunt in benches/solver.inc), the divider string's inner nodes too. That makes the tap follow a fast change of vout by about 6 % less than its DC share, where the tap's deck without cshunt gave 2.5 % at slow_cold, and shortens its time constant from 33 us to 23 us there. The model takes the tap as the whole-circuit runs see it. The divider alone, without the solver's capacitors, follows with the smaller lag.
+Every deck of the whole circuit and of the model's blocks puts 2 fF on every node (cshunt in benches/solver.inc), the divider string's inner nodes too. In a scratch run of the tap's deck for one mismatch sample at slow_cold the tap then followed a step of vout by 3.9 % less than its DC share, against 2.5 % without cshunt, with a time constant of 32 us either way. The model takes the tap as the whole-circuit runs see it, with cshunt.
 
 ## What the model leaves out
 
