@@ -7,16 +7,24 @@ Tayskip pump figures for the loop model, from settled stage levels
 * their selectors hold them, so two periods settle the pump where a start
 * from zero took eight.
 xcell vin 0 cell_source_lit
-xclock clk 0 clock_source
+xclock clk 0 clock_source start=0.1u
+
+* PERIODS
+* The clock's first rising edge is at 0.1 us. settle periods pass before the
+* two that are read, which begin at first. model/blocks.py gives settle, the
+* held level and rest.
+.param first={0.1u + settle * 1u}
 
 * PUMP CLOCK, CLOCK GENERATOR, DRIVERS AND PUMP
 .include $ROOT/benches/pump_block.inc
 $STAGE_LEVELS
 
 * DECISION
-* 'pump' throughout, or with rest=1 'skip' for the two periods from 4.5 us.
-* It falls and rises while clk is low, as the comparator's decision does.
-venable enable_open 0 pwl(0 {vdd} 4.2u {vdd} 4.21u {vdd*(1-rest)} 6.2u {vdd*(1-rest)} 6.21u {vdd})
+* 'pump' throughout, or with rest=1 'skip' for the two periods after the two
+* that are read. It falls and rises while clk is low, as the comparator's
+* decision does.
+venable enable_open 0 pwl(0 {vdd} {first + 1.7u} {vdd} {first + 1.71u} {vdd*(1-rest)}
++ {first + 3.7u} {vdd*(1-rest)} {first + 3.71u} {vdd})
 renable enable_open enable 10k
 
 * HELD OUTPUT
@@ -34,10 +42,11 @@ rhold vout held 10
 .include $ROOT/benches/solver.inc
 .options rshunt=1e12
 .csparam rested_run={rest}
+.csparam t_first={first}
 
 .control
 save v(vout) i(vhold)
-let stop = 4.55e-6 + 3e-6 * rested_run
+let stop = t_first + 2.05e-6 + 3e-6 * rested_run
 tran 5n $&stop 0 2n
 let run_end = time[length(time) - 1]
 if run_end < stop - 1n
@@ -46,19 +55,25 @@ if run_end < stop - 1n
 end
 
 * STEADY PERIODS
-* The third and fourth periods after the first rising edge at 0.5 us
-meas tran vout_held avg v(vout) from=2.5u to=4.5u
-meas tran iout avg i(vhold) from=2.5u to=4.5u
-meas tran iout_third avg i(vhold) from=2.5u to=3.5u
-meas tran iout_fourth avg i(vhold) from=3.5u to=4.5u
+let t_second = t_first + 1e-6
+let t_end = t_first + 2e-6
+let t_a1 = t_first + 5e-9
+let t_b1 = t_first + 0.505e-6
+let t_a2 = t_first + 1.005e-6
+let t_b2 = t_first + 1.505e-6
+let t_a3 = t_first + 2.005e-6
+meas tran vout_held avg v(vout) from=$&t_first to=$&t_end
+meas tran iout avg i(vhold) from=$&t_first to=$&t_end
+meas tran iout_first avg i(vhold) from=$&t_first to=$&t_second
+meas tran iout_second avg i(vhold) from=$&t_second to=$&t_end
 let charge = integ(i(vhold))
-meas tran charge_a1 find charge at=2.505u
-meas tran charge_b1 find charge at=3.005u
-meas tran charge_a2 find charge at=3.505u
-meas tran charge_b2 find charge at=4.005u
-meas tran charge_end find charge at=4.505u
+meas tran charge_a1 find charge at=$&t_a1
+meas tran charge_b1 find charge at=$&t_b1
+meas tran charge_a2 find charge at=$&t_a2
+meas tran charge_b2 find charge at=$&t_b2
+meas tran charge_end find charge at=$&t_a3
 let figures = 0
-foreach figure vout_held iout iout_third iout_fourth charge_a1 charge_b1 charge_a2 charge_b2 charge_end
+foreach figure vout_held iout iout_first iout_second charge_a1 charge_b1 charge_a2 charge_b2 charge_end
   let figures = figures + (abs($figure) >= 0)
 end
 if figures < 9
@@ -72,17 +87,18 @@ if (packet_a <= 0) | (packet_b <= 0)
   quit 1
 end
 let iout_ua = iout * 1e6
-let drift_pct = (iout_fourth - iout_third) / iout * 100
+let drift_pct = (iout_second - iout_first) / iout * 100
 echo "vout_held_v = $&vout_held"
 echo "iout_ua = $&iout_ua"
 echo "drift_pct = $&drift_pct"
 
 * LANDING OF A PACKET
-* The charge of branch B's packet after the falling clock edge at 3.005 us,
-* as a fraction of all that lands in that half period, every 25 ns.
+* The charge of branch B's packet after the first read period's falling
+* clock edge, as a fraction of all that lands in that half period, every
+* 25 ns.
 let step = 0
 while step le 20
-  let at_time = 3.005e-6 + step * 25e-9
+  let at_time = t_b1 + step * 25e-9
   meas tran charge_at find charge at=$&at_time
   let landed = (charge_at - charge_b1) / (charge_a2 - charge_b1)
   let delay_ns = step * 25
@@ -91,11 +107,14 @@ while step le 20
 end
 
 * FIRST PACKETS AFTER A REST
-* The period from 6.5 us follows two skipped ones.
+* The fifth period from first follows two skipped ones.
 if rested_run > 0.5
-  meas tran charge_a_rested find charge at=6.505u
-  meas tran charge_b_rested find charge at=7.005u
-  meas tran charge_rested_end find charge at=7.505u
+  let t_rested = t_first + 4.005e-6
+  let t_rested_b = t_first + 4.505e-6
+  let t_rested_end = t_first + 5.005e-6
+  meas tran charge_a_rested find charge at=$&t_rested
+  meas tran charge_b_rested find charge at=$&t_rested_b
+  meas tran charge_rested_end find charge at=$&t_rested_end
   let rested_a = (charge_b_rested - charge_a_rested) / packet_a
   let rested_b = (charge_rested_end - charge_b_rested) / packet_b
   echo "rested_a = $&rested_a"

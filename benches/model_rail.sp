@@ -19,12 +19,12 @@ $STAGE_LEVELS
 xdivider top 0 vdiv tsk_divider
 
 * HELD RAILS
-* 1.15 V from the operating point, a ramp of 0.1 V over 1 us from 3 us, and
-* 1.25 V from 4 us, each through 10 Ohm. The ramp's current is the rail's
+* 1.15 V from the operating point, a ramp of 0.1 V over 1 us from 1.5 us,
+* and 1.25 V from 2.5 us, each through 10 Ohm. The ramp's current is the rail's
 * capacitance times 100 kV/s, about 20 uA.
-vhold held 0 pwl(0 1.15 3u 1.15 4u 1.25)
+vhold held 0 pwl(0 1.15 1.5u 1.15 2.5u 1.25)
 rhold vout held 10
-vtop top_held 0 pwl(0 1.15 3u 1.15 4u 1.25)
+vtop top_held 0 pwl(0 1.15 1.5u 1.15 2.5u 1.25)
 rtop top_held top 10
 
 * SOLVER
@@ -34,22 +34,22 @@ rtop top_held top 10
 
 .control
 save v(vout) i(vhold) i(vtop)
-tran 5n 7u 0 5n
+tran 5n 5u 0 5n
 let run_end = time[length(time) - 1]
-if run_end < 7u - 1n
-  echo "error: the run ends at $&run_end s, not 7 us"
+if run_end < 5u - 1n
+  echo "error: the run ends at $&run_end s, not 5 us"
   quit 1
 end
 
 * i(vhold) is the current out of the source's positive end, so the current
 * into the rail is its negative. The rest current holds the divider's.
 let rail = i(vhold) + i(vtop)
-meas tran i_rest_low avg rail from=2.5u to=3u
-meas tran i_ramp avg rail from=3.3u to=3.8u
-meas tran i_rest_high avg rail from=6.5u to=7u
-meas tran i_divider avg i(vtop) from=2.5u to=3u
-meas tran v_ramp_start find v(vout) at=3.3u
-meas tran v_ramp_end find v(vout) at=3.8u
+meas tran i_rest_low avg rail from=1u to=1.5u
+meas tran i_ramp avg rail from=1.8u to=2.3u
+meas tran i_rest_high avg rail from=4.5u to=5u
+meas tran i_divider avg i(vtop) from=1u to=1.5u
+meas tran v_ramp_start find v(vout) at=1.8u
+meas tran v_ramp_end find v(vout) at=2.3u
 let figures = 0
 foreach figure i_rest_low i_ramp i_rest_high i_divider v_ramp_start v_ramp_end
   let figures = figures + (abs($figure) >= 0)

@@ -17,7 +17,7 @@ BLOCK_POWERS = tuple(BLOCK_ENERGIES)
 ENERGY_SCALE = 1e-9  # J a volt on the meters' capacitors
 REGULATION_COLUMNS = COLUMNS + (TAP,) + tuple(BLOCK_ENERGIES.values())
 PERIOD = 1e-6
-WINDOW_START = 9e-6  # 6.5 us after the first clock edge of the settled start
+WINDOW_START = 7.5e-6  # 6.5 us after the first clock edge of the settled start
 
 
 class FigureError(Exception):

@@ -5,7 +5,7 @@ Tayskip regulation from a settled rail
 * CONVERTER AND ITS BENCH
 * The top level carries a zero-volt meter in each block's supply pins.
 xcell vin 0 cell_source_lit
-xclock clk 0 clock_source start=2.5u
+xclock clk 0 clock_source start=1u
 xreference vref 0 reference_source
 xdut vin vout 0 clk vref tayskip_metered
 xload vout 0 load_sink
@@ -15,7 +15,7 @@ xload vout 0 load_sink
 * point until the first rising clock edge, so the divider's tap starts at
 * its DC share of vout. Raised from zero instead, vout came up with the tap
 * about 5 % low.
-xhold vout 0 output_hold level={hold_level} hold=2.5u
+xhold vout 0 output_hold level={hold_level} hold=1u
 
 * PUMP AT ITS OPERATING LEVELS
 * Each stage node starts where complete transfers leave it at the end of clk
@@ -53,16 +53,17 @@ $PUMP_LEVELS
 .csparam cell_voltage={vdd}
 
 * LENGTH
-* Without load a burst comes every 13 us at 0.65 V, so the window from 9 us
-* needs 31 us to hold two burst starts; at 4 uA bursts come every 2 to 3 us.
+* Without load a burst comes every 13 us at 0.65 V, so the window from 7.5 us
+* needs 32 us to hold two burst starts. At 0.5 V they come every 6 to 7 us,
+* and at 4 uA every 2 to 3 us.
 * ngspice may end its saved data a step short, so each run goes 1 us past
-* the 30 us to which the oxide figures are read.
-.param run_length={iload > 1e-6 ? 31e-6 : 41e-6}
+* the 28.5 us to which the oxide figures are read.
+.param run_length={(iload < 1e-6) && (vdd > 0.6) ? 39.5e-6 : 29.5e-6}
 .csparam run_end={run_length}
 
 .control
 tran 5n $&run_end 0 2n
-meas tran start_peak_v max v(vout) from=2.5u to=9u
+meas tran start_peak_v max v(vout) from=1u to=7.5u
 echo "start_peak_v = $&start_peak_v"
 let power_in = -cell_voltage * i(v.xcell.vcell)
 let power_out = load_current * v(vout)

@@ -23,13 +23,13 @@ xload vout 0 load_sink
 save v(vout) v(xdut.pclk) i(v.xcell.vcell)
 
 * LENGTH
-* The run stops 20 us after vout first reaches 1.155 V, or at 205 us, past
+* The run stops 16 us after vout first reaches 1.155 V, or at 205 us, past
 * the 200 us limit, if it never does.
 stop when v(vout) > 1.155
 tran 5n 205u 0 2n    ; steps of at most 2 ns, as in the regulation bench
 let t_reached = time[length(time) - 1]
 if t_reached lt 204.9e-6
-  let t_end = t_reached + 20e-6
+  let t_end = t_reached + 16e-6
   delete all
   stop when time > $&t_end
   resume

@@ -19,7 +19,7 @@ STEP_HOLD = 2e-3  # each level of the long load steps
 WHOLE_CELLS = ("tsk_pump", "tsk_clockgen", "tsk_drivers", "tsk_comparator", "tsk_divider")
 NOISE_LOW = 1e3
 LAW_LEVEL = 1.2  # where the charge-pump law is checked against the pump's own line
-OXIDE_STOP = 30e-6  # the regulation deck runs at least 1 us longer
+OXIDE_STOP = 28.5e-6  # the regulation deck runs at least 1 us longer
 
 
 # NOISE

@@ -83,7 +83,7 @@ def comparator(sources, noise, rail_level):
 # PUMP
 # Each run holds vout at one level and starts the stage nodes at the levels
 # that complete transfers give, and each well where its selectors hold it,
-# so two periods settle it. The first level's
+# so two periods settle it to 0.1 % and one to about 0.4 %. The first level's
 # run of a nominal corner also rests the pump for two periods and lands the
 # first packets after them.
 
@@ -150,11 +150,11 @@ def initial_levels(cells, vin, vout, pump="xpump"):
 TIGHTER = {"tran 5n $&stop 0 2n": "tran 5n $&stop 0 1n", ".options rshunt=1e12": ".options rshunt=1e12 reltol=1e-4"}
 
 
-def pump_run(sources, vin, level, rest):
+def pump_run(sources, vin, level, rest, settle=2):
     initial = initial_levels(sources.cells, vin, level)
     name = f"pump_{vin:g}_{level:g}"
     run = (sources, name, PUMP_CELLS, BENCHES / "model_pump.sp", sources.with_parameters(vdd=f"{vin:g}"),
-           {"level": f"{level:g}", "rest": "1" if rest else "0"})
+           {"level": f"{level:g}", "rest": "1" if rest else "0", "settle": str(settle)})
     try:
         log = block_run(*run, {"$STAGE_LEVELS": initial})
     except spice.SimulationError:
@@ -187,9 +187,11 @@ def sampled_pump(sources, vin):
     """One level at the loop's, for a mismatch sample.
 
     The line's slope is the ideal pump's, whose open-circuit voltage is
-    (N + 1) vin, and the first packets after a rest are the steady ones.
+    (N + 1) vin, and the first packets after a rest are the steady ones. The
+    periods read are the second and third, which lie within 0.3 % of the
+    settled current.
     """
-    values = pump_run(sources, vin, SAMPLE_LEVEL, rest=False)
+    values = pump_run(sources, vin, SAMPLE_LEVEL, rest=False, settle=1)
     level, current = values["vout_held_v"], values["iout_ua"] * 1e-6
     conductance = current / ((STAGES + 1) * vin - level)
     return Pump(vin=vin, levels=(level, level + 0.1), currents=(current, current - 0.1 * conductance),
