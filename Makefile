@@ -167,7 +167,7 @@ curves: netlist
 
 # The variant runs in a copy of the project with the output twins held off.
 # The layouts are built in the copy too, since the whole-circuit benches
-# simulate the extracted comparator and divider. The variant misses rows of
+# simulate the extracted blocks. The variant misses rows of
 # the specification, so signoff's status is ignored for its whole-circuit
 # runs; doc/plots.py fails on any figure that they did not print. The
 # unpatched project needs only the pump bench here, because sign-off runs the

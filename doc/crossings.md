@@ -2,7 +2,7 @@
 
 The main corners move every parameter of the kit together. slow_cold is ss at 0 C and 0.5 V with slow passives, and fast_hot is ff at 70 C and 0.65 V with fast ones. A block can still fail where these part, for example a ratioed level shifter at sf or fs with a 0.5 V cell, or a delay set by rhigh when the passives run against the transistors. Before the corners count as closed, we run each block's shortest bench once at the crossings that the specification's ranges allow. These runs are not part of CI.
 
-The crossings configuration simulates the comparator and the divider as their extracted layouts, as the sign-off does, and the pump, clock generator and drivers as schematics. The figures of the comparator and divider tables and the extracted strobe times come from those netlists. The pump and clock generator tables, and the schematic strobe times, come from schematics only, and the regulation runs under "Sample before the packet" from the extracted comparator and divider with the other blocks' schematics. None comes from the model.
+The crossings configuration gives all five layouts, as the sign-off does, so its benches simulate the extracted blocks. The runs below were made while it gave only the comparator's and the divider's, with the pump, clock generator and drivers as schematics. The figures of the comparator and divider tables and the extracted strobe times come from the extracted comparator and divider. The pump and clock generator tables, and the schematic strobe times, come from schematics only, and the regulation runs under "Sample before the packet" from the extracted comparator and divider with the other blocks' schematics. None comes from the model.
 
 ## Pump bench
 

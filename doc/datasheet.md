@@ -2,7 +2,7 @@
 
 Tayskip is a fully integrated step-up converter in IHP SG13G2. It takes 0.5 to 0.65 V from a small photovoltaic cell and holds a regulated 1.2 V rail at up to 4 uA, from 0 to 70 C. It needs no inductor and no external part: the 200 pF output capacitor is on chip. A three-stage charge pump in two branches, clocked half a period apart, boosts the cell voltage, and a comparator samples the divided rail once a clock period and skips the pump's clock while the rail is high.
 
-Every figure in this sheet names its source: extracted (the comparator and divider from their layouts, with the pump, clock generator and drivers as schematics with estimated wire loads), or model (the loop model of doc/model.md, fed by block simulations at the same corner). The corners are tt (0.55 V, 27 C), slow_cold (ss, 0.5 V, 0 C, slow passives) and fast_hot (ff, 0.65 V, 70 C, fast passives).
+All five blocks are drawn in Magic, and the whole-circuit benches simulate their extracted netlists. The top level is not drawn, so the wiring between the blocks is in no simulation. Every figure in this sheet names its source and the run that made it. Every simulation named here was run before the pump, clock generator and drivers were drawn, so in this sheet extracted means the comparator and divider extracted from their layouts, with the pump, clock generator and drivers as schematics, the pump and drivers with estimated wire loads. Model means the loop model of doc/model.md, fed by block simulations of the same netlists at the same corner. The corners are tt (0.55 V, 27 C), slow_cold (ss, 0.5 V, 0 C, slow passives) and fast_hot (ff, 0.65 V, 70 C, fast passives).
 
 ## Block diagram
 
@@ -34,7 +34,7 @@ Each charge-transfer switch is a pair of twins. The input twin's gate is lifted 
 
 ## Electrical characteristics
 
-The figures come from the clean-clone sign-off of commit 7886caf (`.ci/run`, `signoff run signoff/tayskip.toml`, which ended in SIGNOFF PASS), unless a row names another run. Minimum and maximum are over the three corners and the conditions given, and typical is tt. Extracted means the comparator and divider extracted from their layouts with the pump, clock generator and drivers as schematics. Model means the loop model fed by block simulations of the same netlists.
+The figures come from the clean-clone sign-off of commit 7886caf (`.ci/run`, `signoff run signoff/tayskip.toml`, which ended in SIGNOFF PASS), unless a row names another run. Minimum and maximum are over the three corners and the conditions given, and typical is tt.
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Source |
 |---|---|---|---|---|---|---|
@@ -46,7 +46,7 @@ The figures come from the clean-clone sign-off of commit 7886caf (`.ci/run`, `si
 | Mean output after start-up, V | as above | 1.1856 | 1.1952 | 1.1954 | 1.155 to 1.245 | extracted |
 | Free-running start, us | vin 0.42 V, 4 uA, tt only | | not reached in 205 us | | at most 200 (stretch, missed) | extracted |
 | Highest gate voltage of any MOS device, V | regulation, vin 0.5 and 0.65 V, load 0 and 4 uA | | 1.282 | 1.282 | at most 1.32 | extracted |
-| Largest well forward bias, V | as above | | -0.178 | -0.064 | at most 0.3 (own row) | extracted |
+| Largest forward bias of a pump p-well or of the substrate against its deep n-well, V | as above | | -0.178 | -0.064 | at most 0.3 (own row) | extracted |
 | Comparator offset sigma, mV | 30 mismatch samples | 1.92 | 2.04 | 2.51 | at most 4 | extracted |
 | Comparator decision time, ns | strobe to resolved output | 1.95 | 2.47 | 3.64 | | extracted, signoff/tsk_comparator.toml |
 | Divider resistance, MOhm | | 10.82 | 15.99 | 21.26 | at least 10 | extracted |
@@ -58,14 +58,14 @@ The figures come from the clean-clone sign-off of commit 7886caf (`.ci/run`, `si
 | Load step 0 to 4 uA, mean V | corner's vin, 2 ms a level | 1.1790 | 1.1863 | 1.1969 | | model |
 | Load step 0 to 4 uA and back, lowest and highest vout, V | as above | 1.1530 | 1.1548 and 1.2339 | 1.2532 | | model |
 | Comparator input noise, uV rms | sampling state, 1 kHz to 1/(2 decision time) | 143 | 156 | 178 | | estimate from .noise of the extracted input stage |
-| Area, um2 | comparator and divider as drawn | | 16,736 and 21,744 | | | drawn blocks' sign-off |
+| Area, um2 | pump, clock generator, drivers, comparator and divider as drawn | | 270,571, 7,522, 10,548, 16,736 and 21,744 | | | drawn blocks' sign-off |
 
-The mean output over the range and its spread at 3 sigma use 20 conditions of the model each (doc/model.md). The comparator's noise is about a thirteenth of its offset sigma, so decisions near the threshold scatter by less than a millivolt at vout.
+The forward bias row does not cover the n+ and p+ junctions of the devices inside the wells. The mean output over the range and its spread at 3 sigma use 20 conditions of the model each (doc/model.md). The comparator's noise is about a thirteenth of its offset sigma, so decisions near the threshold scatter by less than a millivolt at vout.
 
 
 ## Typical curves
 
-The curves over load come from `make curves` on commit a80fc10, whose regulation bench rested the clock for 70 us and read its figures from 80 us, against 40 us and 50 us since commit 7886caf. At tt, 0.55 V and 4 uA the two gave 1.1826 V and 1.1820 V. doc/plots.py makes every picture below from that run and from a sign-off run, and each caption names its run and its netlist. The pictures are generated files, committed with their generator.
+The curves over load come from `make curves` on commit a80fc10, whose regulation bench rested the clock for 70 us and read its figures from 80 us, against 40 us and 50 us in the sign-off run of commit 7886caf. At tt, 0.55 V and 4 uA the two gave 1.1826 V and 1.1820 V. doc/plots.py makes every picture below from that run and from a sign-off run, and each caption names its run and its netlist. The pictures are generated files, committed with their generator.
 
 ### Efficiency against load
 
@@ -111,9 +111,11 @@ The comparator bench searches each mismatch sample's input offset in ten decisio
 
 ### Layouts
 
-![Comparator layout](layout_tsk_comparator.png) ![Divider layout](layout_tsk_divider.png)
+![Pump layout](layout_tsk_pump.png)
 
-The comparator is 84.6 um by 197.9 um (16,736 um2) and the divider 125 um by 173 um (21,744 um2), from the drawn blocks' sign-off.
+![Clock generator layout](layout_tsk_clockgen.png) ![Drivers layout](layout_tsk_drivers.png) ![Comparator layout](layout_tsk_comparator.png) ![Divider layout](layout_tsk_divider.png)
+
+The pump is 463.9 um by 583.2 um, the clock generator 71.1 um by 105.8 um, the drivers 146.7 um by 71.9 um, the comparator 84.6 um by 197.9 um and the divider 125 um by 173 um, from the drawn blocks' sign-off (doc/layout.md).
 
 ## The dual-driven switch
 
@@ -127,7 +129,7 @@ Each charge-transfer switch of the pump is a pair of NMOS twins between the same
 | efficiency at 4 uA, % (regulation bench) | 40.5 | 35.8, at 0.99 V |
 | start-up from zero at 4 uA (start-up bench) | 32.7 us | not reached in 205 us, highest vout 0.986 V |
 
-The pump figures of both columns and all of the variant's come from `make twins` on commit a80fc10, and the figures with both twins at 4 uA from the sign-off run. The pump bench runs the pump, clock generator and drivers as schematics, and the other benches are extracted.
+The pump figures of both columns and all of the variant's come from `make twins` on commit a80fc10, and the figures with both twins at 4 uA from the sign-off run. In those runs the pump bench ran the pump, clock generator and drivers as schematics, and the regulation and start-up benches were extracted in this sheet's sense.
 
 The output twins carry the current once the rail is up. Without them the pump's open-circuit voltage at 0.5 V falls below the rail, the converter cannot carry 4 uA, and its efficiency is taken at 0.99 V, out of regulation. The input twins carry the start: at vout = 0 the output twins' boost drivers have no supply, and the variant, with the input twins alone, lifts the rail from zero to about 0.99 V. The opposite variant, with the input twins held off, was not run.
 
@@ -135,4 +137,4 @@ The output twins carry the current once the rail is up. Without them the pump's 
 
 - No zero-threshold device. SG13G2 offers no native or zero-threshold transistor, which the source design used for its comparator's logic (Shih and Otis, "An Inductorless DC-DC Converter for Energy Harvesting With a 1.2-uW Bandgap-Referenced Output Controller", section III). The short sg13_lv NMOS has a threshold of 0.43 to 0.55 V, a long one only 0.16 to 0.24 V (SG13G2 process specification, section 2.1). Every circuit that runs from vin at slow_cold therefore uses long channels where it needs the lower threshold, and the comparator runs from vout, not from vin. A kit with a zero-threshold device would let shorter, faster gates run from vin and lower the free-running start.
 - The 1.2 V core rating. The rail is the core devices' nominal supply, and its peaks lie above it: gate_oxide holds every gate to 1.32 V, and the model's rail peak at 3 sigma of mismatch is held to the same figure. The pump's internal nodes reach about 1.7 V, so every switch gate is clamped to its lower terminal and lifted by its own boost capacitor, and every p-well follows the lower terminal. A kit whose core devices are rated lower needs these clamps rechecked, and one with thick-oxide devices of a lower threshold could use them for the switches.
-- Capacitor density. The kit's MIM gives 1.5 fF/um2. The six 16 pF stage capacitors take 0.064 mm2 and the 200 pF output capacitor 0.133 mm2, so the capacitors set the area, about ten times that of the drawn comparator and divider together. A denser capacitor (stacked MIM or MOS capacitance on the output) shrinks the converter almost in proportion, and a lower density raises the ripple for the same area, because each packet is the stage's charge over the output capacitance.
+- Capacitor density. The kit's MIM gives 1.5 fF/um2. The six 16 pF stage capacitors take 0.064 mm2 and the 200 pF output capacitor 0.133 mm2, so the capacitors set the area. The drawn pump, which holds them, takes 83 % of the five blocks' area. A denser capacitor (stacked MIM or MOS capacitance on the output) shrinks the converter almost in proportion, and a lower density raises the ripple for the same area, because each packet is the stage's charge over the output capacitance.

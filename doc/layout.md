@@ -1,6 +1,6 @@
 # Layout
 
-The comparator, the divider and the pump are drawn in Magic, each by one script in layout/ that places the kit's own device generators and wires them on straight tracks. The clock generator and the drivers are not drawn yet. `make layout` builds build/layout/CELL.gds. layout/finish_gds.py then adds the nSD and EXTBlock layers that Magic leaves out of rhigh, which the kit's DRC and LVS need, and layout/isolbox.py gives each of the pump's deep n-well rings the recognition layer and text of the kit's isolbox. Each script reads the device sizes from the block's schematic, so a size changed in ip/ reaches the layout at the next build.
+All five blocks are drawn in Magic, each by one script in layout/ that places the kit's own device generators and wires them on straight tracks. `make layout` builds build/layout/CELL.gds. layout/finish_gds.py then adds the nSD and EXTBlock layers that Magic leaves out of rhigh, which the kit's DRC and LVS need, and layout/isolbox.py gives each of the pump's deep n-well rings the recognition layer and text of the kit's isolbox. Each script reads the device sizes from the block's schematic, so a size changed in ip/ reaches the layout at the next build.
 
 | Cell | Size, um | Area, um2 | Picture |
 |---|---|---|---|
@@ -10,7 +10,7 @@ The comparator, the divider and the pump are drawn in Magic, each by one script 
 | tsk_pump | 463.9 by 583.2 | 270,571 | doc/layout_tsk_pump.png |
 | tsk_clockgen | 71.1 by 105.8 | 7,522 | doc/layout_tsk_clockgen.png |
 
-The areas are the figures CELL.area_um2 of `signoff run signoff/tsk_divider.toml`, `signoff run signoff/tsk_comparator.toml` and `signoff run -j 2 signoff/tsk_clockgen.toml`. The pictures are generated from the built GDS by `make layout-png` (layout/render.py).
+The areas are the figures CELL.area_um2 of `signoff run signoff/tsk_divider.toml`, `signoff run signoff/tsk_comparator.toml`, `signoff run -j 2 signoff/tsk_drivers.toml`, `signoff run -j 2 signoff/tsk_pump.toml` and `signoff run -j 2 signoff/tsk_clockgen.toml`. The pictures are generated from the built GDS by `make layout-png` (layout/render.py).
 
 ## Divider
 
@@ -113,9 +113,6 @@ The edge is short because the stage capacitors' top plates float until the boost
 - Probes through a loop variable. The bench's first probes of the level shifters' nodes were built from a loop variable, and found no vectors in the extracted netlist, because signoff renames probes to the flat names where they are written out. The probes are now written out in full.
 - The first build passed the kit's DRC and matched in LVS, so neither needed a change.
 
-## Sign-off
-
-Each drawn block has a configuration of kind analog in signoff/, which runs the kit's KLayout DRC, netgen LVS and one row on the extracted block at tt, slow_cold and fast_hot. signoff/tayskip.toml gives the comparator's and the divider's layouts, so every whole-circuit run simulates their extracted netlists. It does not give the drivers' layout yet, so the whole-circuit runs still simulate the drivers' schematic, which no longer carries the estimated wire loads.
 ## Pump
 
 Branch A lies left of a vertical axis and branch B is its mirror image. From the axis outward each branch has four Metal4 boost trunks, the column of its four switch pairs, the TopMetal1 straps of its three stage nodes, its three stage capacitors stacked with stage 1 at the bottom, and the Metal5 trunks of its two main plates at the outer edge. The vin strap runs along the bottom on TopMetal1. The output capacitor spans the top, between the vout strap on TopMetal1 below it and the vss strap on Metal5 above it. A substrate tap runs up the axis between the switch columns and meets the output capacitor's bottom plates. The cell is 463.9 um by 583.2 um, 270,571 um2.
@@ -169,7 +166,7 @@ From `signoff run -j 2 signoff/tsk_pump.toml` on commit b4bd067, which took 68 s
 - MIM.gR is the kit's recommended limit of 174,800 um2 of MIM on a chip. The specification's 200 pF output capacitor and six 16 pF stages, all cap_cmim, need 197,898 um2 with the boost capacitors, so the pump alone exceeds it.
 - lvs fails in signoff itself. For a cell with an isolbox signoff extracts the layout with the kit's KLayout deck, but its reading of the schematic for that deck knows no isolbox ("uses isolbox, which is neither a defined subcircuit nor a device of the kit"). The match of the pump's own netlist with the schematic, in pex, stands in for it. Run by hand on the built GDS, the kit's deck finds the eight isolboxes, 191.66 um2 each, on the labelled p-wells, but it joins nBuLay to no other layer, so their deep n-well terminals stand apart from the rings' nets.
 - The planted fault tests/faults/pump_clamp_own_node.patch joins the clamp of branch B's output switch to its own node 3. pex reports a netlist that does not match as an error, not a failure, so the fault is caught by `signoff extract signoff/tsk_pump.toml tsk_pump`, which fails with "is not an extraction of this cell".
-- The same row on the schematic, without the removed loads, gave 8.31 uA at tt and 7.41 uA at slow_cold (`signoff sim signoff/tsk_pump.toml pump_current --corner tt,slow_cold --at vdd=0.5 --schematic`, run one corner at a time). The extracted pump delivers 2.6 % and 2.8 % less. No whole-circuit bench has run on the extracted pump yet.
+- The same row on the schematic, without the removed loads, gave 8.31 uA at tt and 7.41 uA at slow_cold (`signoff sim signoff/tsk_pump.toml pump_current --corner tt,slow_cold --at vdd=0.5 --schematic`, run one corner at a time). The extracted pump delivers 2.6 % and 2.8 % less.
 
 ### Design failures
 
@@ -179,9 +176,6 @@ From `signoff run -j 2 signoff/tsk_pump.toml` on commit b4bd067, which took 68 s
 - Output capacitor's tabs. The first vout strap reached 0.5 um into the columns' ends, 0.4 um from the MIM (MIM.e) and with notches under 1.64 um beside the generator's tabs (TM1.b). Links drawn at each plate's left edge then missed the tabs, which sit at the column's centre, and left all 14 columns open in LVS. The strap now keeps 1.64 um from the plates, and each centre tab is led down to it.
 - Isolbox size. The layout first read the schematic's isolbox size as the deep n-well's, so once the schematic gave the outer size, each build grew the well by its ring. The script now takes the deep n-well as the outer size less the ring.
 
-## Sign-off
-
-Each drawn block has a configuration of kind analog in signoff/, which runs the kit's KLayout DRC, netgen LVS and one row on the extracted block at tt, slow_cold and fast_hot. signoff/tayskip.toml gives both layouts, so every whole-circuit run simulates their extracted netlists. It does not give the pump's yet, so the whole-circuit runs still simulate the pump's schematic.
 ## Clock generator
 
 The five delay resistors stand in one array on the axis. Each is folded into two 40 um halves that meet on Metal2 at the bottom, so both ends of every resistor lie at the array's top, beside the gates they join. The strips run, left to right, a dummy, branch A's even and odd delays, the clock delay, branch B's odd and even delays and a second dummy. Each branch's two delay capacitors stand in a column beside the top of the array, the odd one above the even one. The gates stand in rows, and each row holds whole gates with their NMOS and PMOS side by side:
@@ -278,11 +272,11 @@ The strobe follows half of branch B's packet at every corner and crossing, by 30
 - One n-well across the axis. The first drawing with whole gates in a row merged the n-wells of branch A's and branch B's innermost PMOS into one across the middle, over the resistor array. LVS still matched, and the picture showed it. Wells now merge only between neighbouring PMOS.
 - Via1 endcap. A dummy's lower head joins the array's ring through a Via1. Its Metal2 stub first ended at the via's centre, short of the endcap that M2.c1 asks for, and now runs past it.
 
-Not run: the whole-circuit benches with the drawn clock generator, which signoff/tayskip.toml does not give yet, the clock generator bench with mismatch, and the clock generator bench on the drawn block at the crossing corners other than ss_passives_fast, where a scratch run gave a least gap of 36.2 ns.
+Not run: the clock generator bench with mismatch, and the clock generator bench on the drawn block at the crossing corners other than ss_passives_fast, where a scratch run gave a least gap of 36.2 ns.
 
 ## Sign-off
 
-Each drawn block has a configuration of kind analog in signoff/, which runs the kit's KLayout DRC, netgen LVS and one row on the extracted block at tt, slow_cold and fast_hot. signoff/tayskip.toml gives the divider's and the comparator's layouts, so every whole-circuit run simulates their extracted netlists. It does not give the clock generator's layout yet, so those runs still simulate its schematic.
+Each drawn block has a configuration of kind analog in signoff/, which runs the kit's KLayout DRC, netgen LVS and one row on the extracted block at tt, slow_cold and fast_hot. For the pump the match of its own netlist in pex stands in for LVS (section Pump). signoff/tayskip.toml gives all five layouts, with the pump's own netlist as its extraction, so every whole-circuit run simulates the five extracted netlists. The top level is not drawn, so the wiring between the blocks is in no netlist.
 
 | Configuration | Row | Limit |
 |---|---|---|
